@@ -30,8 +30,9 @@ XST D SEND TX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 * The amplifier senses the bus through its own switch, so the drop across the receive switch stays out
 * of the loop. The send switch has the same size and carries the same current, so its drop cancels it.
 
-* tap the gate at twice the width
-XMR R G VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2 x XMM
-XSP R REPLICA REP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; up to 25 uA
+* tap the gate twice
+XMR1 R G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two units of XMM's geometry make an exact x2
+XMR2 R G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSP R REPLICA REP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; saturates at 38 uA at ss, -40 C, 1.62 V, the full-range replica needs 21.5
 
 .ends

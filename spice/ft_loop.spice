@@ -40,9 +40,9 @@ XSOFF IOFF G_IOFF_ON BUS_B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as
 XSOFFD IOFF G_IOFF_D VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * receive the replica current
-XMRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; VGS near the bus at 5 to 25 uA
-XMRL REPLO REP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRH REPHI REP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide, so REP stays low and the replica switch keeps its drive
+XMRL REPLO REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMRH REPHI REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * set the copier loop crossover
 XCCA BUS_A VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, crossover 3.6 to 21 MHz over held range and corners
