@@ -12,9 +12,29 @@ IPT 0 GPO dc 0 ac 0
 VCT GC GCO dc 0 ac 0
 ICT 0 GCO dc 0 ac 0
 
-* mirror array inputs
-XLP IP IP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLC IC IC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror array
+XMIR IP IC IA IB BC BI BI BC BC LVLLO LVLHI VBN VNC VDD 0 ft_mirror
+
+* reference halves, each into a copier bus
+XBA IA IA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the copier's bus sense device, 0.7 to 0.85 V at 5 uA
+XBB IB IB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same bus
+
+* input pair, then calibration and both offsets, each netted on one bus
+XBI BI BI 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same bus
+XBC BC BC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same bus
+
+* comparator inputs, with a diode for the replica sink
+XLLN LVLLO LVLLO 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the comparator's input inverter
+XLLP LVLLO LVLLO VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; the comparator's input inverter
+XLLS LVLLO LVLLO 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.85 to 0.95 V at 12 to 19 uA
+XLHN LVLHI LVLHI 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input inverter
+XLHP LVLHI LVLHI VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; input inverter
+XLHS LVLHI LVLHI 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica sink
+
+* copier bias J
+XJB JN VBN 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the copier's bias device
+XJC JD VNC JN 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the copier's cascode
+XJL JD JD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the drain at 0.6 to 1.3 V, near the memory drain
 
 * amplifier bias for the common-mode checks
 IB VDD NBR 2.5u
