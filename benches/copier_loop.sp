@@ -1,49 +1,18 @@
 * copier_loop
 
+.include spice/ft_frontend.spice
 .include spice/ft_loop.spice
-
-* build bench sources from cascoded transistors, with m for exact ratios
-.subckt bench_psource OUT VBP VPC VDD units=1
-XM1 M VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
-XM2 OUT VPC M VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-.subckt bench_nsource OUT VBN VNC VSS units=1
-XM1 M VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units}
-XM2 OUT VNC M VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* make the bias lines, 1.25 uA each
-IBN VDD VBN 1.25u
-XDBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-INC VDD VNC 1.25u
-XDNC VNC VNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-IBP VBP VSS 1.25u
-XDBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IPC VPC VSS 1.25u
-XDPC VPC VPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* feed the loop from the front end and the mirror array
+XFE IP IC VDD VSS ft_frontend
+XMIR IP IC IA IB I0 IINP IINN ICAL IOFF REPLO REPHI VBN VNC VDD VSS ft_mirror
 
-* Decouple the bench lines. Switching kicks every gate on them through Cgd, and a bare 1.25 uA diode
-* recovers in about 300 ns, which moves the references inside a period.
-CDBN VBN VSS 20p
-CDNC VNC VSS 20p
-CDBP VBP VDD 20p
-CDPC VPC VDD 20p
-
-* feed the current inputs
-XIA IA VBP VPC VDD bench_psource units=4
-XIB IB VBP VPC VDD bench_psource units=4
-XI0 I0 VBP VPC VDD bench_psource units=2
-XICAL ICAL VBP VPC VDD bench_psource units=3
-XIINP IINP VBP VPC VDD bench_psource units=7
-XIINN IINN VBN VNC VSS bench_nsource units=4
-XIOFF IOFF VBN VNC VSS bench_nsource units=2
-
-* load the replica outputs with the comparator levels
-XLLO REPLO VBP VPC VDD bench_psource units=15
-XLHI REPHI VBP VPC VDD bench_psource units=13
+* load the replica outputs with the comparator inputs
+XCMPLO REPLO VDD DLO VDD VSS ft_comparator
+XCMPHI REPHI VDD DHI VDD VSS ft_comparator
 
 * set the logic-level controls per case
 VMA1 MEM_A1 0 0
@@ -77,8 +46,13 @@ XLOOP IA IB I0 IINP IINN ICAL IOFF VBN VNC REPLO REPHI
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D VSS VDD VSS ft_loop
 
 * memorize 0 or 2 units in a bench copier, to hold the other gates
-XCAL CALBUS CALTX CALREP VDD VDD VSS VSS VBN VNC VDD VSS ft_copier
-XCALS CALS VBP VPC VDD bench_psource units=2
+* The bench copier takes the mirror's bias through 10 MOhm, which keeps its gates off the lines above 100 kHz.
+RCALBN VBN CALBN 10meg
+RCALNC VNC CALNC 10meg
+XCAL CALBUS CALTX CALREP VDD VDD VSS VSS CALBN CALNC VDD VSS ft_copier
+XCALS1 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCALS2 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCALSC CALS xmir.vpc CALSM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VCALON CALON 0 0
 XCALSW CALS CALON CALBUS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCALDP CALS CALOFF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -121,6 +95,8 @@ setplot const
 let hi = $supply
 let pm = vector(8)
 let ugf = vector(8)
+let room_x = vector(4)
+let room_n = vector(4)
 let k = 0
 
 * cases k = 0..7: copier A1 A2 B1 B2, each at a = 3/4 Iref (lowest held current) then a = -1/4 Iref
@@ -220,6 +196,33 @@ repeat 8
   end
   echo "case $&k: copier $&dut, high held current $&high"
 
+  * read the amplifier and J headroom at the top held current
+  if high = 1
+    op
+    if dut = 0
+      let hx = v(xloop.xa1.x) - @m.xloop.xa1.xms.msky130_fd_pr__nfet_01v8[vdsat]
+      let hn = v(xloop.xa1.n) - @m.xloop.xa1.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+    end
+    if dut = 1
+      let hx = v(xloop.xa2.x) - @m.xloop.xa2.xms.msky130_fd_pr__nfet_01v8[vdsat]
+      let hn = v(xloop.xa2.n) - @m.xloop.xa2.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+    end
+    if dut = 2
+      let hx = v(xloop.xb1.x) - @m.xloop.xb1.xms.msky130_fd_pr__nfet_01v8[vdsat]
+      let hn = v(xloop.xb1.n) - @m.xloop.xb1.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+    end
+    if dut = 3
+      let hx = v(xloop.xb2.x) - @m.xloop.xb2.xms.msky130_fd_pr__nfet_01v8[vdsat]
+      let hn = v(xloop.xb2.n) - @m.xloop.xb2.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+    end
+    echo "  X - Vdsat(XMS) $&hx V, N - Vdsat(XMB) $&hn V"
+    set hxv = "$&hx"
+    set hnv = "$&hn"
+    setplot const
+    let room_x[dut] = $hxv
+    let room_n[dut] = $hnv
+  end
+
   * inject voltage
   ac dec 10 10k 1g
   if dut = 0
@@ -307,12 +310,16 @@ let worst_low = vecmin(pml)
 let worst_high = vecmin(pmh)
 let u_low = vecmin(ul)
 let u_high = vecmax(uh)
+let least_x = vecmin(room_x)
+let least_n = vecmin(room_n)
 if vecmin(ugf) > 0
   echo "pm_deg = $&worst"
   echo "pm_low_deg = $&worst_low"
   echo "pm_high_deg = $&worst_high"
   echo "ugf_mhz_low = $&u_low"
   echo "ugf_mhz_high = $&u_high"
+  echo "headroom_x_v = $&least_x"
+  echo "headroom_n_v = $&least_n"
 else
   echo "copier_loop: a loop gain never crossed unity"
   quit 1

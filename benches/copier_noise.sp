@@ -1,56 +1,18 @@
 * copier_noise
 
+.include spice/ft_frontend.spice
 .include spice/ft_loop.spice
 
-* build bench sources from cascoded transistors, with m for exact ratios
-* build bench sources from cascoded transistors, with m for exact ratios
-.subckt bench_psource OUT VBP VPC VDD units=1
-XM1 M VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
-XM2 OUT VPC M VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-.subckt bench_nsource OUT VBN VNC VSS units=1
-XM1 M VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units}
-XM2 OUT VNC M VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
-
-VDD VDD 0 {vdd}
+VDD VDD 0 dc {vdd}
 VSS VSS 0 0
 
-* make the bias lines, 1.25 uA each, and copy them without noise
-* The bias lines' own noise belongs to the mirror array and is common to every copier, so each line is
-* driven by a source set to its diode's voltage before the analyses.
-IBN VDD VBN0 1.25u
-XDBN VBN0 VBN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-VVBN VBN 0 0.86
-INC VDD VNC0 1.25u
-XDNC VNC0 VNC0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-VVNC VNC 0 1.19
-IBP VBP0 VSS 1.25u
-XDBP VBP0 VBP0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VVBP VBP 0 0.53
-IPC VPC0 VSS 1.25u
-XDPC VPC0 VPC0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-VVPC VPC 0 0.1
+* feed the loop from the front end and the mirror array
+XFE IP IC VDD VSS ft_frontend
+XMIR IP IC IA IB I0 IINP IINN ICAL IOFF REPLO REPHI VBN VNC VDD VSS ft_mirror
 
-* Decouple the bench lines. Switching kicks every gate on them through Cgd, and a bare 1.25 uA diode
-* recovers in about 300 ns, which moves the references inside a period.
-CDBN VBN VSS 20p
-CDNC VNC VSS 20p
-CDBP VBP VDD 20p
-CDPC VPC VDD 20p
-
-* feed the current inputs
-XIA IA VBP VPC VDD bench_psource units=4
-XIB IB VBP VPC VDD bench_psource units=4
-XI0 I0 VBP VPC VDD bench_psource units=2
-XICAL ICAL VBP VPC VDD bench_psource units=3
-XIINP IINP VBP VPC VDD bench_psource units=7
-XIINN IINN VBN VNC VSS bench_nsource units=4
-XIOFF IOFF VBN VNC VSS bench_nsource units=2
-
-* load the replica outputs with the comparator levels
-XLLO REPLO VBP VPC VDD bench_psource units=15
-XLHI REPHI VBP VPC VDD bench_psource units=13
+* load the replica outputs with the comparator inputs
+XCMPLO REPLO VDD DLO VDD VSS ft_comparator
+XCMPHI REPHI VDD DHI VDD VSS ft_comparator
 
 * set the logic-level controls per case
 VMA1 MEM_A1 0 0
@@ -84,8 +46,13 @@ XLOOP IA IB I0 IINP IINN ICAL IOFF VBN VNC REPLO REPHI
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D VSS VDD VSS ft_loop
 
 * memorize 0 or 2 units in a bench copier, to hold the other gates
-XCAL CALBUS CALTX CALREP VDD VDD VSS VSS VBN VNC VDD VSS ft_copier
-XCALS CALS VBP VPC VDD bench_psource units=2
+* The bench copier takes the mirror's bias through 10 MOhm, which keeps its gates off the lines above 100 kHz.
+RCALBN VBN CALBN 10meg
+RCALNC VNC CALNC 10meg
+XCAL CALBUS CALTX CALREP VDD VDD VSS VSS CALBN CALNC VDD VSS ft_copier
+XCALS1 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCALS2 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCALSC CALS xmir.vpc CALSM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VCALON CALON 0 0
 XCALSW CALS CALON CALBUS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCALDP CALS CALOFF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,8 +68,9 @@ RPA2 PIN xloop.xa2.g 1g
 RPB1 PIN xloop.xb1.g 1g
 RPB2 PIN xloop.xb2.g 1g
 
-* probe the held-current gain with a small current into the receiving bus
-IPROBE VSS xloop.bus_a dc 0 ac 0
+* probe each bus with a small current
+IPROBEA VSS xloop.bus_a dc 0 ac 0
+IPROBEB VSS xloop.bus_b dc 0 ac 0
 
 * give the noise analysis a reference input, unconnected to the loop
 VNREF NREF 0 dc 0 ac 1
@@ -110,22 +78,54 @@ RNREF NREF 0 1k
 
 .control
 set num_threads=1
-op
-set vbn = "$&v(vbn0)"
-set vnc = "$&v(vnc0)"
-set vbp = "$&v(vbp0)"
-set vpc = "$&v(vpc0)"
-alter vvbn dc = $vbn
-alter vvnc dc = $vnc
-alter vvbp dc = $vbp
-alter vvpc dc = $vpc
+set sqrnoise = no
+set wr_singlescale
+set wr_vecnames
 op
 set supply = "$&v(vdd)"
 setplot const
 let hi = $supply
-let worst = 0
-let worst_hf = 0
-let k = 0
+
+* sample the input into B1, pair A idle
+alter vmb1 dc = $&hi
+alter viin dc = $&hi
+alter viind dc = 0
+alter voff dc = $&hi
+alter voffd dc = 0
+alter rpb1 = 1e15
+
+* measure the sampling transfer, bus current to held current
+alter @iprobeb[acmag] = 1
+ac dec 20 1 1g
+let held = mag(v(xloop.xb1.c))
+let transfer = held/held[0]
+let f3 = -1
+meas ac f3 when transfer=0.70710678 fall=1
+if f3 < 0
+  echo "copier_noise: the sampling transfer never fell 3 dB"
+  quit 1
+end
+let f3_mhz = f3/1e6
+let rg = held[0]
+echo "sampling: transfer -3 dB at $&f3_mhz MHz, $&rg V/A on the hold capacitor"
+echo "transfer_f3db_mhz = $&f3_mhz"
+echo "held_ohm_sample = $&rg"
+wrdata copier_transfer.txt transfer
+alter @iprobeb[acmag] = 0
+
+* write each device's noise on the hold capacitor while sampling
+noise v(xloop.xb1.c) vnref dec 20 1 1g 1
+setplot previous
+write copier_sample.raw
+setplot const
+
+* return the loop to idle
+alter vmb1 dc = 0
+alter viin dc = 0
+alter viind dc = $&hi
+alter voff dc = 0
+alter voffd dc = $&hi
+alter rpb1 = 1e9
 
 * memorize in A1 with B1 and B2 sending, at the lowest then the highest held current
 alter vma1 dc = $&hi
@@ -134,6 +134,7 @@ alter vsb2 dc = $&hi
 alter vi0a dc = $&hi
 alter vi0d dc = 0
 alter rpa1 = 1e15
+let k = 0
 repeat 2
   let on = hi*(1-k)
   let off = hi*k
@@ -143,40 +144,25 @@ repeat 2
   alter vcaloff dc = $&on
 
   * measure the gate voltage per unit held current
-  alter @iprobe[acmag] = 1
+  alter @iprobea[acmag] = 1
   ac lin 1 1k 1k
   let rg = mag(v(xloop.xa1.c))
   set rgv = "$&rg"
-  alter @iprobe[acmag] = 0
+  alter @iprobea[acmag] = 0
 
-  * integrate the noise on the hold capacitor
-  noise v(xloop.xa1.c) vnref dec 20 1 1g
-  let vn = onoise_total
-  set vnv = "$&vn"
-
-  * repeat above 100 kHz, where little of the noise is common to memorizing and sending
-  noise v(xloop.xa1.c) vnref dec 20 100k 1g
-  let vn = onoise_total
-  set vhv = "$&vn"
+  * write each device's noise on the hold capacitor
+  noise v(xloop.xa1.c) vnref dec 20 1 1g 1
+  setplot previous
+  echo "residue step, held current case $&k: $rgv V/A on the hold capacitor"
+  if k = 0
+    echo "held_ohm_low = $rgv"
+    write copier_step_low.raw
+  else
+    echo "held_ohm_high = $rgv"
+    write copier_step_high.raw
+  end
   setplot const
-  let vn = $vnv
-  let vh = $vhv
-  let rg = $rgv
-  let ina = 1e9*vn/rg
-  let inh = 1e9*vh/rg
-  let vnu = vn*1e6
-  let gmu = 1e6/rg
-  echo "held current case $&k: gate noise $&vnu uV rms, gm $&gmu uS, held-current noise $&ina nA rms, $&inh nA above 100 kHz"
-  if ina > worst
-    let worst = ina
-  end
-  if inh > worst_hf
-    let worst_hf = inh
-  end
   let k = k + 1
 end
-echo "copier_noise: continuous-time .noise, which the opening switch freezes once per sample; an estimate"
-echo "copier_noise_na = $&worst"
-echo "copier_noise_hf_na = $&worst_hf"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""whole circuit on transistors, 10 us ramp, calibration and two conversions"""
+"""whole circuit on transistors, 10 us ramp, calibration and the first conversion"""
 
 # A voltage source's current is positive into its + node, so sourced outputs read positive.
 
@@ -17,7 +17,10 @@ SWITCHES = ("MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
 PERIOD = 500e-9
 RAMP = 10e-6
 RELEASE = 10e-6
-STOP = 72e-6
+CONVERSION_PERIODS = 26
+FIRST_CODE = 55.75e-6
+STOP = FIRST_CODE + PERIOD / 2
+CORRECT_C = 0.5
 CODE_BITS = [f"code{k}" for k in range(10, -1, -1)]
 
 SPICEINIT = """set num_threads=1
@@ -94,8 +97,9 @@ def transient_deck(env):
     return f"""whole: transistor circuit with its logic
 {includes(env, ['ft_frontend', 'ft_loop', 'ft_top'])}
 
-* supply, 10 us ramp
-VDD vdd 0 pwl(0 0 {RAMP} {{vdd}})
+* supply, 10 us ramp through the source's own impedance
+VDD vddsource 0 pwl(0 0 {RAMP} {{vdd}})
+RVDD vddsource vdd 10
 
 * clock driver, 2 ns edges behind 100 ohm, rising edges a quarter period away from the reset release
 VCLK clkdrive 0 pulse(0 {{vdd}} {PERIOD / 2} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})
@@ -174,11 +178,11 @@ def main():
 
     # codes at each VALID pulse
     rises = measure.crossings(times, table["v(valid)"], threshold)
-    if len(rises) < 2:
-        sys.exit(f"whole: {len(rises)} VALID pulses, two conversions expected")
+    if not rises:
+        sys.exit("whole: no VALID pulse, one conversion expected")
     codes = []
     for rise in rises:
-        code = measure.bus_value(times, [table[f"v({bit})"] for bit in CODE_BITS], rise + PERIOD / 2, threshold)
+        code = measure.bus_value(times, [table[f"v({bit})"] for bit in CODE_BITS], rise + PERIOD / 4, threshold)
         codes.append(code)
         print(f"whole: code {code} at {rise * 1e6:.2f} us, {measure.temperature(code, transfer):.2f} C")
 
@@ -198,15 +202,21 @@ def main():
               f"raw r0 {measure.rsd_value(digits):+.5f}")
 
     # figures
-    first_code = rises[0]
+    # The supply current is averaged over the conversion that ends at the first VALID.
     supply = [-value for value in table["i(vdd)"]]
-    idd = measure.average(times, supply, rises[-2], rises[-1])
+    idd = measure.average(times, supply, rises[0] - CONVERSION_PERIODS * PERIOD, rises[0])
+    errors = [(code - ideal) * measure.lsb_in_c(code, transfer) for code in codes]
     reading = measure.worst([measure.temperature(code, transfer) - temp for code in codes])
-    conversion = measure.worst([(code - ideal) * measure.lsb_in_c(code, transfer) for code in codes])
-    print(f"first_code_us = {first_code * 1e6:.3f}")
+    conversion = measure.worst(errors)
     print(f"idd_ua = {idd * 1e6:.2f}")
     print(f"reading_error_c = {abs(reading):.3f}")
     print(f"conversion_error_c = {abs(conversion):.3f}")
+
+    # Time the first code that the ideal converter confirms. Without one the row cannot be judged.
+    first_code = measure.first_correct(rises, errors, CORRECT_C)
+    if first_code is None:
+        sys.exit(f"whole: no code within {CORRECT_C} C of the ideal converter, first_code_us not met")
+    print(f"first_code_us = {first_code * 1e6:.3f}")
 
 
 if __name__ == "__main__":

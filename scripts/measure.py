@@ -1,5 +1,7 @@
 """foytherm measurements"""
 
+import array
+import bisect
 import json
 import math
 
@@ -121,6 +123,18 @@ def rsd_value(digits):
     return total
 
 
+def first_correct(times, errors, tolerance):
+    """Time of the first event whose error lies within tolerance, or None."""
+    if len(times) != len(errors):
+        raise MeasureError("times and errors differ in length")
+    for t, error in zip(times, errors):
+        if not math.isfinite(error):
+            raise MeasureError(f"error {error} is not a number")
+        if abs(error) <= tolerance:
+            return t
+    return None
+
+
 def worst(values):
     """Largest magnitude, keeping its sign."""
     if not values:
@@ -153,16 +167,161 @@ def read_table(path, names):
 
 
 # noise per conversion
-def conversion_noise_lsb(frontend_lsb, copier_a, iref):
-    """Noise of one code in LSB, root sum of squares of three parts.
+def _noise_power(freqs, density, gain):
+    """Power density |density * gain|^2 on a checked, rising frequency grid."""
+    if len(freqs) < 2 or len(density) != len(freqs):
+        raise MeasureError("noise spectrum too short or columns differ")
+    if gain is not None and len(gain) != len(freqs):
+        raise MeasureError("gain and spectrum differ in length")
+    for value in list(freqs) + list(density) + (list(gain) if gain is not None else []):
+        if not math.isfinite(value):
+            raise MeasureError(f"noise value {value} is not a number")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])) or freqs[0] < 0:
+        raise MeasureError("noise frequencies must rise from zero or above")
+    if any(d < 0 for d in density):
+        raise MeasureError("noise density must not be negative")
+    if gain is None:
+        return [d * d for d in density]
+    return [(d * g) ** 2 for d, g in zip(density, gain)]
 
-    frontend_lsb: front end and mirror array, already in LSB.
-    copier_a: rms held-current noise of one copier per sample, in A.  Each step
-    adds two copier samples to S, and a step k error reaches the input divided
-    by 2^k, so the input sees sqrt(2/3) of one copier's noise as Iin noise.
-    The code is 2048 Iin / Iref.  Quantization adds 1/sqrt(12) LSB."""
-    if iref <= 0 or frontend_lsb < 0 or copier_a < 0:
-        raise MeasureError("noise parts must be positive")
-    copier_lsb = 2048.0 * math.sqrt(2.0 / 3.0) * copier_a / iref
-    quantization_lsb = 1.0 / math.sqrt(12.0)
-    return math.sqrt(frontend_lsb ** 2 + copier_lsb ** 2 + quantization_lsb ** 2), copier_lsb
+
+def _refine(freqs, power, steps=8):
+    """Split each interval of a log-spaced spectrum, following its local power law."""
+    fine_f, fine_p = [freqs[0]], [power[0]]
+    for (f0, p0), (f1, p1) in zip(zip(freqs, power), zip(freqs[1:], power[1:])):
+        for k in range(1, steps + 1):
+            x = k / steps
+            if f0 > 0 and p0 > 0 and p1 > 0:
+                f = f0 * (f1 / f0) ** x
+                p = p0 * (p1 / p0) ** (math.log(f / f0) / math.log(f1 / f0))
+            else:
+                f = f0 + (f1 - f0) * x
+                p = p0 + (p1 - p0) * x
+            fine_f.append(f)
+            fine_p.append(p)
+    return fine_f, fine_p
+
+
+def _cosine_piece(f0, p0, f1, p1, omega):
+    """Integral of the line through (f0, p0) and (f1, p1) times cos(omega f)."""
+    slope = (p1 - p0) / (f1 - f0)
+
+    def primitive(f):
+        value = p0 + slope * (f - f0)
+        return value * math.sin(omega * f) / omega + slope * math.cos(omega * f) / omega ** 2
+
+    return primitive(f1) - primitive(f0)
+
+
+def sampled_variance(freqs, density, gain=None, delay=0.0, sign=0):
+    """Variance of a sampled noise, the integral over f of |density * gain|^2
+    (1 + sign cos(2 pi f delay)).
+
+    density is one-sided per root Hz, as ngspice's onoise_spectrum.  sign +1
+    with a weight of 1/2 is the mean of two samples delay apart; sign -1 is a
+    value that is stored and later taken back out, so its slow part cancels.
+    The cosine is integrated exactly over each linear piece, so a coarse grid
+    does not alias it."""
+    if sign not in (-1, 0, 1):
+        raise MeasureError(f"sign {sign} must be -1, 0 or 1")
+    if sign and not delay > 0:
+        raise MeasureError("a weighted spectrum needs a positive delay")
+    freqs, power = _refine(list(freqs), _noise_power(freqs, density, gain))
+    omega = 2.0 * math.pi * delay
+    total = 0.0
+    for (f0, p0), (f1, p1) in zip(zip(freqs, power), zip(freqs[1:], power[1:])):
+        total += 0.5 * (p0 + p1) * (f1 - f0)
+        if sign:
+            total += sign * _cosine_piece(f0, p0, f1, p1, omega)
+    return total
+
+
+def code_noise_lsb(sample_variance, step_variance, iref):
+    """Noise of one code in LSB from the front of the converter.
+
+    sample_variance: variance of the mean of the two input samples, in A^2.
+    step_variance: variance of one receiving copier's sample in a later step.
+    The code is 2048 (S0 / 2) / Iref.  Step k adds two such samples to the pair
+    sum, which reaches S0 / 2 divided by 2^(k+1), so every later step together
+    adds step_variance / 6."""
+    for value in (sample_variance, step_variance, iref):
+        if not math.isfinite(value):
+            raise MeasureError(f"noise value {value} is not a number")
+    if iref <= 0 or sample_variance < 0 or step_variance < 0:
+        raise MeasureError("noise variances and the reference must be positive")
+    return 2048.0 * math.sqrt(sample_variance + step_variance / 6.0) / iref
+
+
+# reading an ngspice raw file
+def read_raw(path):
+    """Vectors of the one real plot in an ngspice raw file, ASCII or binary,
+    as a dict of lists."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    for mark in (b"Binary:\n", b"Values:\n"):
+        split = data.find(mark)
+        if split >= 0:
+            break
+    else:
+        raise MeasureError(f"{path}: not an ngspice raw file")
+    lines = data[:split].decode("ascii", "replace").splitlines()
+    body = data[split + len(mark):]
+    header = {}
+    names = []
+    for k, line in enumerate(lines):
+        if line == "Variables:":
+            names = [fields.split()[1] for fields in lines[k + 1:] if len(fields.split()) >= 2]
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: not an ngspice raw file")
+    if header.get("Flags", "").split()[:1] != ["real"]:
+        raise MeasureError(f"{path}: only real plots are read")
+    if len(names) != count:
+        raise MeasureError(f"{path}: garbled variable list")
+    if mark == b"Binary:\n":
+        values = array.array("d")
+        if len(body) != 8 * count * points:
+            raise MeasureError(f"{path}: {len(body)} bytes for {count} vectors of {points} points")
+        values.frombytes(body)
+    else:
+        values = []
+        for line in body.decode("ascii", "replace").splitlines():
+            fields = line.split()
+            if fields:
+                try:
+                    values.append(float(fields[-1]))
+                except ValueError:
+                    raise MeasureError(f"{path}: garbled value '{line.strip()}'")
+        if len(values) != count * points:
+            raise MeasureError(f"{path}: {len(values)} values for {count} vectors of {points} points")
+    return {name: list(values[k::count]) for k, name in enumerate(names)}
+
+
+def noise_sources(vectors, prefix="onoise"):
+    """Each device's own noise from an ngspice noise plot written with a
+    summary, without its parts (ngspice names a part by extending its device's
+    name with a dot or an underscore)."""
+    names = {}
+    for name in vectors:
+        bare = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if bare.startswith(prefix) and bare != prefix:
+            names[bare] = name
+    ordered = sorted(names)
+    devices = {}
+    for bare in ordered:
+        for mark in (".", "_"):
+            k = bisect.bisect_left(ordered, bare + mark)
+            if k < len(ordered) and ordered[k].startswith(bare + mark):
+                devices[bare[len(prefix):].lstrip("._")] = vectors[names[bare]]
+                break
+    if not devices:
+        raise MeasureError("no noise sources in the plot")
+    return devices
