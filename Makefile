@@ -5,7 +5,7 @@ CONFIG := signoff/foytherm.toml
 LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
-.PHONY: all logic test main signoff transfer clean blocks
+.PHONY: all logic test main signoff transfer clean blocks layout crossings recovery
 
 all: logic
 
@@ -50,3 +50,26 @@ blocks: logic
 	for bench in $(BLOCK_BENCHES); do \
 	  printf '%s\n' '[[bench]]' "name = \"$$bench\"" "deck = \"benches/$$bench.sp\"" >> build/blocks.toml; done
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim build/blocks.toml $$bench --corner $(CORNER) || exit 1; done
+
+# drawn cells, each script run from build/layout, where it writes its .mag files
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	for script in layout/*.tcl; do \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$$script < /dev/null) || exit 1; done
+
+# each block's shortest bench at the crossings, table in doc/crossings.rst
+crossings: logic
+	python3 scripts/crossings.py
+
+# recovery from an out-of-range conversion, the whole circuit at slow (about 30 CPU minutes)
+recovery: logic
+	mkdir -p build
+	printf '%s\n' 'include = "signoff/foytherm.limits.toml"' '[library]' \
+	  'cells = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
+	  'schematic = "spice/{cell}.spice"' '[spice]' 'options = "reltol=1e-4"' '[[bench]]' 'name = "recovery"' \
+	  'command = "python3 benches/recovery.py"' \
+	  'cell = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
+	  'minutes = 60' > build/recovery.toml
+	$(SIGNOFF) sim build/recovery.toml recovery --corner slow

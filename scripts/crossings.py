@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Crossing runs of the block benches"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "crossings")
+CONFIG = os.path.join(WORK, "crossings.toml")
+TABLE = os.path.join(ROOT, "doc", "crossings.rst")
+CELLS = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]
+JOBS = 4
+
+# The shortest bench of each block, and the figures that decide whether it still works there
+BENCHES = [
+    ("loops", "front end", ["ptat_pm_deg", "ctat_pm_deg"]),
+    ("mirror_dc", "mirror array", ["iref_ua"]),
+    ("copier_loop", "copier", ["pm_deg"]),
+    ("decision", "replica and comparators", ["decision_errors"]),
+    ("comparator", "comparator", ["offset_na"]),
+]
+
+# Crossings that the supply and temperature ranges allow, and passives against transistors
+CORNERS = [
+    ("ss_cold_low", "ss", 1.62, -40, None),
+    ("ff_hot_low", "ff", 1.62, 125, None),
+    ("ss_hot_low", "ss", 1.62, 125, None),
+    ("ff_cold_high", "ff", 1.98, -40, None),
+    ("ff_hot_high_passives_high", "ff", 1.98, 125, "high"),
+    ("ss_cold_low_passives_low", "ss", 1.62, -40, "low"),
+]
+
+
+def write_config():
+    lines = ['kind = "models"', 'kit = "sky130"', "",
+             "[models]", 'no_liberty = "crossing runs of the block benches only"', "",
+             "[library]", f"cells = {CELLS!r}".replace("'", '"'), 'schematic = "spice/{cell}.spice"', "",
+             "[spice]", 'options = "reltol=1e-4"', ""]
+    for name, process, vdd, temp, passives in CORNERS:
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        if passives:
+            lines += [f'res = "{passives}"', f'cap = "{passives}"']
+        lines.append("")
+    for bench, _, _ in BENCHES:
+        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"', ""]
+    os.makedirs(WORK, exist_ok=True)
+    with open(CONFIG, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def simulate(bench, corner):
+    command = ["signoff", "sim", os.path.relpath(CONFIG, ROOT), bench, "--corner", corner]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.MULTILINE)
+    figures = {}
+    if match:
+        for key, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", match.group(1)):
+            figures[key] = float(value)
+    if result.returncode != 0 or not match:
+        figures["failed"] = True
+    print(f"crossings: {bench} at {corner}: {figures}", flush=True)
+    return bench, corner, figures
+
+
+def cell(figures, wanted):
+    if figures.get("failed"):
+        return "failed"
+    values = []
+    for name in wanted:
+        if name not in figures:
+            return f"no {name}"
+        values.append(f"{name} {figures[name]:.4g}")
+    return ", ".join(values)
+
+
+def write_table(results):
+    header = ["Bench (block)"] + [name for name, *_ in CORNERS]
+    rows = []
+    for bench, block, wanted in BENCHES:
+        rows.append([f"{bench} ({block})"] + [cell(results[(bench, name)], wanted) for name, *_ in CORNERS])
+    corners = "\n".join(f"   * - {name}\n     - {process}, {temp} C, {vdd} V"
+                        f"{', res and cap ' + passives if passives else ''}"
+                        for name, process, vdd, temp, passives in CORNERS)
+    table = "\n".join("   * - " + "\n     - ".join(row) for row in rows)
+    columns = " ".join(["16"] + ["14"] * len(CORNERS))
+    text = f"""Crossing runs
+=============
+
+Each block's shortest bench was run on the schematic at the crossings of process, supply and
+temperature that the operating ranges allow, and with the passives set against the transistors.
+``make crossings`` (scripts/crossings.py) made this page; the figures are printed as the benches
+print them, and a cell reads "failed" where the run failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Condition
+{corners}
+
+.. list-table::
+   :header-rows: 1
+   :widths: {columns}
+
+   * - {header[0]}
+{chr(10).join('     - ' + name for name in header[1:])}
+{table}
+"""
+    with open(TABLE, "w") as handle:
+        handle.write(text)
+
+
+def main():
+    write_config()
+    jobs = [(bench, name) for bench, _, _ in BENCHES for name, *_ in CORNERS]
+    print(f"crossings: {len(jobs)} runs, {JOBS} at a time", flush=True)
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        for bench, corner, figures in pool.map(lambda job: simulate(*job), jobs):
+            results[(bench, corner)] = figures
+    write_table(results)
+    failed = [key for key, figures in results.items() if figures.get("failed")]
+    print(f"crossings: wrote {os.path.relpath(TABLE, ROOT)}, {len(failed)} failed runs", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
