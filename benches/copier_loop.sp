@@ -42,14 +42,14 @@ VOFF IOFF_ON 0 0
 VOFFD IOFF_D 0 {vdd}
 
 XLOOP IA IB I0 IINP IINN ICAL IOFF VBN VNC REPLO REPHI
-+ MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
++ VSS VSS MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D VSS VDD VSS ft_loop
 
 * memorize 0 or 2 units in a bench copier, to hold the other gates
 * The bench copier takes the mirror's bias through 10 MOhm, which keeps its gates off the lines above 100 kHz.
 RCALBN VBN CALBN 10meg
 RCALNC VNC CALNC 10meg
-XCAL CALBUS CALTX CALREP VDD VDD VSS VSS CALBN CALNC VDD VSS ft_copier
+XCAL CALBUS CALTX CALREP VDD VDD VSS VSS VSS CALBN CALNC VDD VSS ft_copier
 XCALS1 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCALS2 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCALSC CALS xmir.vpc CALSM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

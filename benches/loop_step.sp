@@ -123,7 +123,7 @@ VTRACK_A TRACK_A 0 PWL(0 0 50.0n 0 50.1n 1 999.0n 1 999.1n 0 3050.0n 0 3050.1n 1
 VTRACK_B TRACK_B 0 PWL(0 0 50.0n 0 50.1n 1 1999.0n 1 1999.1n 0 5050.0n 0 5050.1n 1 5999.0n 1 5999.1n 0 12550.0n 0 12550.1n 1 14499.0n 1 14499.1n 0 17550.0n 0 17550.1n 1 18499.0n 1 18499.1n 0)
 
 XLOOP IA IB I0 IINP IINN ICAL IOFF VBN VNC REPLO REPHI
-+ MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
++ VSS VSS MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D CLK VDD VSS ft_loop
 
 * Read a pair back by clamping the bus it sends to at the virtual ground of the pair's own last memorize,

@@ -12,13 +12,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 
 ROOT = os.getcwd()
-SWITCHES = ("MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB "
+SWITCHES = ("REC_A REC_B MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB "
             "IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D").split()
 PERIOD = 500e-9
 RAMP = 10e-6
 RELEASE = 10e-6
-CONVERSION_PERIODS = 26
-FIRST_CODE = 55.75e-6
+CONVERSION_PERIODS = 27
+FIRST_CODE = 56.75e-6
 STOP = FIRST_CODE + PERIOD / 2
 CORRECT_C = 0.5
 CODE_BITS = [f"code{k}" for k in range(10, -1, -1)]
@@ -85,7 +85,7 @@ echo "dc ioff = $&ioff"
 """
 
 
-def transient_deck(env):
+def transient_deck(env, stop=STOP, extra=""):
     switches = " ".join(name.lower() for name in SWITCHES)
     digital_switches = " ".join("d" + name.lower() for name in SWITCHES)
     codes = " ".join(CODE_BITS)
@@ -119,11 +119,14 @@ ALOGIC [dclk drst ddlo ddhi dt6 dt5 dt4 dt3 dt2 dt1 dt0] [{digital_switches} {di
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
 AOUT [{digital_switches} {digital_codes} dvalid dready] [{switches} {codes} valid ready] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n)
+{extra}
+* Solve with KLU, which gave the same code in a fifth less time.
+.options klu
 
 .control
 set num_threads=1
 save {saved}
-tran 10n {STOP}
+tran 10n {stop}
 set wr_vecnames
 set wr_singlescale
 wrdata whole.txt {columns}

@@ -5,7 +5,7 @@
 // loops for ever on a wider one. The node order in the d_cosim instance is unchanged.
 module ft_logic_cosim (
     input  logic [10:0] in,
-    output logic [24:0] out_switches,
+    output logic [26:0] out_switches,
     output logic [12:0] out_status
 );
 

@@ -6,7 +6,7 @@ module ft_sequencer (
     input  logic        reset_n,
     input  logic        d_lo,
     input  logic        d_hi,
-    output logic [24:0] sw,
+    output logic [26:0] sw,
     output logic        digit_strobe,
     output logic [3:0]  digit_index,
     output logic        digit_lo,
@@ -16,12 +16,13 @@ module ft_sequencer (
 );
 
     localparam int WAIT_PERIODS = 10;
-    localparam int LAST_PERIOD  = 25;
+    localparam int LAST_PERIOD  = 26;
 
     typedef enum logic [1:0] {WAIT, CAL_A, CAL_B, TEMP} phase_t;
 
-    // Switch controls, SW[24] first
+    // Switch controls, SW[26] first
     typedef struct packed {
+        logic rec_a, rec_b;
         logic mem_a1, mem_a2, mem_b1, mem_b2;
         logic send_a1, send_a2, send_b1, send_b2;
         logic rpa, rpb;
@@ -107,9 +108,13 @@ module ft_sequencer (
 
         if (next_phase != WAIT) begin
             if (next_period < 5'd2) begin
-                // Sample the input into pair B
+                // Sample the input into pair B, precharge pair A
                 // Calibration B adds IA and IB to the calibration input, so the two
-                // calibrations differ by exactly the decoder's unit.
+                // calibrations differ by exactly the decoder's unit. Pair A's bus is free
+                // here, so each A copier starts the residue from J whatever it held before.
+                planned.mem_a1  = !second;
+                planned.mem_a2  = second;
+                planned.rec_a   = 1'b1;
                 planned.mem_b1  = !second;
                 planned.mem_b2  = second;
                 planned.rpb     = second;
@@ -120,6 +125,16 @@ module ft_sequencer (
                     planned.ia_b = !second;
                     planned.ib_b = second;
                 end
+            end else if (next_period == 5'd25) begin
+                // Precharge B2 while B1's replica makes the last digit
+                // B2's copy of the last residue is never used.
+                planned.mem_b2  = 1'b1;
+                planned.rec_b   = 1'b1;
+                planned.rpb     = 1'b1;
+            end else if (next_period == 5'd26) begin
+                // Precharge B1 before the next input sample
+                planned.mem_b1  = 1'b1;
+                planned.rec_b   = 1'b1;
             end else if (receive_a) begin
                 // Odd step into pair A
                 planned.mem_a1  = !second;
@@ -150,6 +165,8 @@ module ft_sequencer (
             planned.mem_b1 = !second;
             planned.mem_a2 = second;
             planned.mem_b2 = second;
+            planned.rec_a  = 1'b1;
+            planned.rec_b  = 1'b1;
         end
 
         // Dump every idle source

@@ -1,6 +1,6 @@
 * ft_copier
 
-.subckt ft_copier RX TX REP SAMPLE RECEIVE SEND REPLICA VBN VNC VDD VSS
+.subckt ft_copier RX TX REP SAMPLE RECEIVE SEND REPLICA RECOVER VBN VNC VDD VSS
 
 * hold the current
 XMM D G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W/L 10 keeps G above 0.3 V at 12.5 uA, ss, 1.62 V
@@ -20,6 +20,15 @@ XMI P S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 
 XMPD P P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt keeps XMI saturated at ss
 XMPO X P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:2, so the output branch carries 10 uA
 XMS X VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 units, slews the hold capacitor at 1.25 V/us
+
+* recover a saturated gate
+* A gate left off after an out-of-range residue slews back through XMS alone at about 1 V/us,
+* which takes longer than a period. Three more units of XMS pull X down during the first half
+* of a precharge period, and the loop settles on XMS alone in the second half.
+XSV X RECOVER XV VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the sink, not the switch, sets the pull
+XMV1 XV VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; XMS's unit, so the pull follows J
+XMV2 XV VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMV3 XV VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch the gate and the drain
 XSG X SAMPLE G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small, for low charge injection

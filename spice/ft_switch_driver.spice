@@ -1,8 +1,8 @@
 * ft_switch_driver
 .subckt ft_switch_driver CLK
-+ MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
++ REC_A REC_B MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D
-+ G_MEM_A1 G_MEM_A2 G_MEM_B1 G_MEM_B2 G_SEND_A1 G_SEND_A2 G_SEND_B1 G_SEND_B2 G_RPA G_RPB
++ G_REC_A G_REC_B G_MEM_A1 G_MEM_A2 G_MEM_B1 G_MEM_B2 G_SEND_A1 G_SEND_A2 G_SEND_B1 G_SEND_B2 G_RPA G_RPB
 + G_IA_A G_IA_B G_IA_D G_IB_A G_IB_B G_IB_D G_I0_A G_I0_B G_I0_D G_IIN G_IIN_D G_ICAL_ON G_ICAL_D G_IOFF_ON G_IOFF_D
 + S_A1 S_A2 S_B1 S_B2 VDD VSS
 
@@ -211,6 +211,24 @@ XSB2NA S_B2 MEM_B2_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 XSB2NB S_B2 SBRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSB2PA SB2M MEM_B2_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSB2PB S_B2 SBRK SB2M VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* recovery drives, RECOVER = REC and CLK and not BRK, so the pull ends half a period before the sample
+XRAN1 GRECA_B REC_A RAN1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; NAND3, series stack of three
+XRAN2 RAN1 CLK RAN2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRAN3 RAN2 BRKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRAP1 GRECA_B REC_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRAP2 GRECA_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRAP3 GRECA_B BRKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRAON G_REC_A GRECA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   ; two switch gates
+XRAOP G_REC_A GRECA_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XRBN1 GRECB_B REC_B RBN1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRBN2 RBN1 CLK RBN2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRBN3 RBN2 BRKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRBP1 GRECB_B REC_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRBP2 GRECB_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRBP3 GRECB_B BRKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRBON G_REC_B GRECB_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRBOP G_REC_B GRECB_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * wire estimates
 CBRK BRK VSS 100f

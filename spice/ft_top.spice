@@ -1,6 +1,6 @@
 * ft_top
 .subckt ft_top CLK CLKOUT DLO DHI
-+ MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
++ REC_A REC_B MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D VDD VSS
 
 * front end and mirror array
@@ -9,7 +9,7 @@ XMIR IP IC IA IB I0 IINP IINN ICAL IOFF CMPLO CMPHI VBN VNC VDD VSS ft_mirror
 
 * residue loop
 XLOOP IA IB I0 IINP IINN ICAL IOFF VBN VNC CMPLO CMPHI
-+ MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
++ REC_A REC_B MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D CLKOUT VDD VSS ft_loop
 
 * comparators, each input nets its level against the doubled idle copier

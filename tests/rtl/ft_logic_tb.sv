@@ -7,7 +7,7 @@ module ft_logic_tb;
     localparam int  CODES_PER_RUN = 260;
     localparam int  CLAMP_CASES   = 4;
     localparam int  RUNS          = 2;
-    localparam int  WAIT_LIMIT    = 300 * 26;
+    localparam int  WAIT_LIMIT    = 300 * 27;
 
     // The expectation rounds the exact ratio while the decoder rounds its own first-order
     // estimate, so the two can differ by one LSB even when the estimate is within half an LSB.
@@ -19,7 +19,7 @@ module ft_logic_tb;
     logic        rst_n = 1'b0;
     logic        d_lo = 1'b0, d_hi = 1'b0;
     logic [6:0]  trim = '0;
-    logic [24:0] sw;
+    logic [26:0] sw;
     logic [10:0] code;
     logic        valid, ready;
 
@@ -38,6 +38,7 @@ module ft_logic_tb;
     always #(HALF_PERIOD) clk = !clk;
 
     // Name the switch bits
+    wire rec_a   = sw[26], rec_b   = sw[25];
     wire mem_a1  = sw[24], mem_a2  = sw[23], mem_b1  = sw[22], mem_b2  = sw[21];
     wire send_a1 = sw[20], send_a2 = sw[19], send_b1 = sw[18], send_b2 = sw[17];
     wire rpa     = sw[16], rpb     = sw[15];
@@ -122,16 +123,18 @@ module ft_logic_tb;
     endtask
 
     // Check that every group has exactly one path
+    // A pair that recovers memorizes on a free bus, and only then may both pairs memorize.
     task automatic check_switches();
-        int mems;
-        logic precharge;
-        mems = mem_a1 + mem_a2 + mem_b1 + mem_b2;
-        precharge = mems == 2 && (mem_a1 || mem_a2) && (mem_b1 || mem_b2) &&
-                    !(send_a1 || send_a2 || send_b1 || send_b2 || rpa || rpb) &&
-                    ia_d && ib_d && i0_d && iin_d && ical_d && ioff_d;
+        logic mem_a, mem_b, bus_a_free, bus_b_free;
+        mem_a      = mem_a1 || mem_a2;
+        mem_b      = mem_b1 || mem_b2;
+        bus_a_free = !(ia_a || ib_a || i0_a || send_b1 || send_b2);
+        bus_b_free = !(ia_b || ib_b || i0_b || iin_on || ical_on || ioff_on || send_a1 || send_a2);
         if (ia_a + ia_b + ia_d != 1 || ib_a + ib_b + ib_d != 1 || i0_a + i0_b + i0_d != 1 ||
             iin_on + iin_d != 1 || ical_on + ical_d != 1 || ioff_on + ioff_d != 1 ||
-            (mems > 1 && !precharge) || (rpa && rpb) ||
+            mem_a1 + mem_a2 > 1 || mem_b1 + mem_b2 > 1 ||
+            (rec_a && !(mem_a && bus_a_free)) || (rec_b && !(mem_b && bus_b_free)) ||
+            (mem_a && mem_b && !(rec_a || rec_b)) || (rpa && rpb) ||
             ((mem_a1 || mem_a2) && (send_a1 || send_a2)) ||
             ((mem_b1 || mem_b2) && (send_b1 || send_b2))) begin
             sequence_errors++;

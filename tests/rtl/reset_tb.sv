@@ -5,14 +5,14 @@ module reset_tb;
 
     localparam real         HALF_PERIOD = 250.0;
     localparam int          RUN_PERIODS = 200;
-    localparam logic [24:0] IDLE_SW     = 25'b0000_0000_0000_1001_0010_1010_1;
+    localparam logic [26:0] IDLE_SW     = 27'b00_0000_0000_0000_1001_0010_1010_1;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        d_lo = 1'b0, d_hi = 1'b0;
     logic [6:0]  trim = 7'd5;
     logic [15:0] pattern = 16'hACE1;
-    logic [24:0] sw;
+    logic [26:0] sw;
     logic [10:0] code;
     logic        valid, ready;
     logic        watching = 1'b0;
