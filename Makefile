@@ -5,7 +5,7 @@ CONFIG := signoff/foytherm.toml
 LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
-.PHONY: all logic test main signoff transfer clean blocks layout crossings recovery
+.PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch
 
 all: logic
 
@@ -73,3 +73,21 @@ recovery: logic
 	  'cell = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
 	  'minutes = 60' > build/recovery.toml
 	$(SIGNOFF) sim build/recovery.toml recovery --corner slow
+
+# fixed-seed mismatch at typical, 30 samples: the front end trimmed at 27 C and converted ideally
+# (about 5 CPU minutes), and the comparator decisions at the RSD tolerance (about 60 CPU minutes)
+mismatch: logic layout
+	mkdir -p build
+	printf '%s\n' 'name = "mismatch"' 'include = "signoff/foytherm.limits.toml"' '[library]' \
+	  'cells = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
+	  'schematic = "spice/{cell}.spice"' '[[cell]]' 'name = "ft_pnp_pair"' \
+	  'layout = "build/layout/ft_pnp_pair.mag"' 'parasitics = "c"' '[spice]' 'options = "reltol=1e-4"' \
+	  '[[bench]]' 'name = "frontend_mismatch"' 'command = "python3 benches/frontend_mismatch.py"' \
+	  'cell = ["ft_pnp_pair", "ft_opamp", "ft_mirror"]' \
+	  '[[bench]]' 'name = "decision"' 'deck = "benches/decision.sp"' \
+	  '[[spec]]' 'name = "frontend_trimmed_error"' 'figure = "frontend_mismatch.trimmed_error_c"' 'max = 3.0' \
+	  'samples = 30' 'statistic = "3sigma"' 'corners = ["tt"]' 'reason = "mismatch at typical"' 'unit = "C"' \
+	  '[[spec]]' 'name = "decisions_mismatch"' 'figure = "decision.decision_errors"' 'max = 0' \
+	  'samples = 30' 'corners = ["tt"]' 'reason = "mismatch at typical"' > build/mismatch.toml
+	$(SIGNOFF) sim build/mismatch.toml frontend_mismatch --corner tt
+	$(SIGNOFF) sim build/mismatch.toml decision --corner tt

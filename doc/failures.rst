@@ -118,21 +118,54 @@ Comparator levels from the wrong unit
    10 units, and the VBN diode is the same 4 by 4 um device as J, fed with Iref.
 
 Comparator loads in the loop benches
-   The loop benches load REPLO and REPHI with 15 and 13 units, the first count of the mirror array's
-   levels, which does not match 2J - L (14 and 10 units). Their replica readings at the end of
-   sampling are therefore off by one and three units. The benches have not been rerun with the
-   corrected loads.
+   The loop benches loaded REPLO and REPHI with 15 and 13 units, the first count of the mirror
+   array's levels, which does not match 2J - L (14 and 10 units). copier_loop and copier_noise now
+   run on the mirror array itself, with its own bias lines and level loads and the two comparators on
+   REPLO and REPHI. The least copier phase margin moved from 50.6 to 51.0 degrees at fast, and the
+   slow corner shows 0.150 V of headroom on XMS and 0.086 V on XMB at the top held current.
+
+Replica switch starved at slow
+   At ss, -40 C and 1.62 V together the replica switch XSP (nfet_01v8_lvt w=2 l=0.35) saturated
+   at about 14.5 uA, because its source sits near 0.8 V and body effect raises its threshold. The
+   1.75 Iref level needs 15 uA, so the x2 tap went into triode, D_LO stayed 1, calibration B went
+   wrong from its second digit and every code read 1792 against an ideal 207. XSP is now 6 um wide
+   and the replica receiver XMRD, XMRL and XMRH 12 um, and a DC sweep of the tap at slow shows the
+   switch saturating at 38 uA against the 21.5 uA of a full-range replica. The tap itself is now two
+   instances of the memory device's geometry, so its ratio is exactly the layout's. The whole bench
+   at slow then gave code 208 against 206.6 (0.17 C).
+
+Saturated gates after an out-of-range conversion
+   When the residue leaves its range the copiers saturate, their memory gates are left off (0.915 V
+   at slow), and XMS alone pulls a gate back at about 1 V/us, which takes longer than a period. One bad
+   conversion then corrupted the next. Each copier now has a recovery sink of three XMS units that
+   pulls X down during the first half of a precharge period. Pair A is precharged while pair B
+   samples, B2 in period 25 while B1's replica makes the last digit, and B1 in one added period, so a
+   conversion takes 27 periods and the first code comes at 56.75 us. With one Iref pushed into bus B
+   during the first temperature sample at slow, that conversion read 1908 and the next one 207
+   against an ideal 206.6 (make recovery, schematic).
+
+Iin filter delaying the references
+   A 100 kOhm and 10 pF low-pass on the Iin gate lines cut the front-end noise, but its capacitors
+   charge from IP and IC themselves and starve the reference feeders and bias copies on those nodes,
+   so I_A + I_B, ICAL, IOFF and J settled to 0.02 % only after 7.05 us at tt and 10.43 us at slow.
+   The capacitors are now 2 pF (a pole near 0.6 MHz), which gave 1.74, 4.27 and 0.75 us at tt, slow
+   and fast.
 
 Open limits
 -----------
 
 Noise of 0.48 C rms (attempt 1 of 3)
-   The noise bench estimates 0.47 to 0.48 C rms per conversion against 0.2 C. The front end and
-   mirror array give 0.42 C: the PTAT op-amp's input pair runs at 2.5 uA a side, and Ip carries
+   The noise bench estimated 0.47 to 0.48 C rms per conversion against 0.2 C. The front end and
+   mirror array gave 0.42 C: the PTAT op-amp's input pair runs at 2.5 uA a side, and Ip carries
    0.11 % rms noise from 1 Hz to 1 MHz, while the mirror units' channel noise reaches the copiers up
-   to their loop bandwidth. The copiers add 0.22 C. No change has been made yet; a larger op-amp tail,
-   units of lower gm and a filter on the mirror gate lines are the candidates.
+   to their loop bandwidth. The copiers added 0.22 C. No change was made in this attempt.
 
-Conversion at the slow corner
-   At ss, -40 C, 1.62 V the whole bench gives code 1792 against an ideal 207, while tt and fast
-   agree within 0.003 C. The cause has not been looked for yet.
+Noise of 0.33 C rms (attempt 2 of 3)
+   The estimate integrated the front end to a 10 MHz brick wall, counted ICAL in the per-conversion
+   error and took VBN and VNC from noiseless bench sources. The bench now weights the spectra by the
+   copier's own simulated sampling transfer (-3 dB near 2.9 MHz at tt), correlates the two input
+   samples one period apart, leaves the calibration input's noise out of the per-conversion figure
+   (0.41 LSB, a frozen error of each power-up) and takes every bias line from the mirror array. A
+   low-pass on the Iin gate lines was added (2 pF, see above). The noise bench at tt gives 0.33 C
+   rms: front end 2.57 LSB, copiers 1.11 LSB, quantization 0.29 LSB. The largest single source is
+   now the VBN diode, whose noise reaches J in every copier, followed by the PTAT op-amp.
