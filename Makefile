@@ -49,7 +49,9 @@ blocks: logic
 	  'schematic = "spice/{cell}.spice"' > build/blocks.toml
 	for bench in $(BLOCK_BENCHES); do \
 	  printf '%s\n' '[[bench]]' "name = \"$$bench\"" "deck = \"benches/$$bench.sp\"" >> build/blocks.toml; done
-	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim build/blocks.toml $$bench --corner $(CORNER) || exit 1; done
+	sed 's/^let headroom = 0$$/let headroom = 1/' benches/copier_loop.sp > build/copier_headroom.sp
+	printf '%s\n' '[[bench]]' 'name = "copier_headroom"' 'deck = "build/copier_headroom.sp"' >> build/blocks.toml
+	for bench in $(BLOCK_BENCHES) copier_headroom; do $(SIGNOFF) sim build/blocks.toml $$bench --corner $(CORNER) || exit 1; done
 
 # drawn cells, each script run from build/layout, where it writes its .mag files
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -97,6 +97,10 @@ let pm = vector(8)
 let ugf = vector(8)
 let room_x = vector(4)
 let room_n = vector(4)
+
+* Read the headroom on the schematic only, because an extracted copier's devices are renumbered.
+* make blocks runs a copy with headroom set to 1.
+let headroom = 0
 let k = 0
 
 * cases k = 0..7: copier A1 A2 B1 B2, each at a = 3/4 Iref (lowest held current) then a = -1/4 Iref
@@ -197,7 +201,7 @@ repeat 8
   echo "case $&k: copier $&dut, high held current $&high"
 
   * read the amplifier and J headroom at the top held current
-  if high = 1
+  if high = 1 and headroom = 1
     op
     if dut = 0
       let hx = v(xloop.xa1.x) - @m.xloop.xa1.xms.msky130_fd_pr__nfet_01v8[vdsat]
@@ -318,8 +322,10 @@ if vecmin(ugf) > 0
   echo "pm_high_deg = $&worst_high"
   echo "ugf_mhz_low = $&u_low"
   echo "ugf_mhz_high = $&u_high"
-  echo "headroom_x_v = $&least_x"
-  echo "headroom_n_v = $&least_n"
+  if headroom = 1
+    echo "headroom_x_v = $&least_x"
+    echo "headroom_n_v = $&least_n"
+  end
 else
   echo "copier_loop: a loop gain never crossed unity"
   quit 1
