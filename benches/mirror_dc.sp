@@ -17,7 +17,8 @@ VLH lvlhi 0 0.9
 set num_threads=1
 op
 let iref = -(i(via)+i(vib))
-echo "iref_ua = $&iref"
+let iref_ua = -iref*1e6
+echo "iref_ua = $&iref_ua"
 let u = iref/8
 let a = -i(via)/u
 let b = -i(vib)/u

@@ -110,3 +110,110 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - A project row holds the front-end currents within 0.02 % of final no later than 5 us after
        the end of both the 10 us and the 1 ms ramp, at every corner.
      - startup prints settle_fine_us, held by the row frontend_settle_fine in signoff/foytherm.toml.
+
+Second round
+------------
+
+The first cut was reviewed as landed, by reading its netlists, benches, logic and CI, and by short
+runs of single blocks and of the whole circuit at the slow corner. Its repair plan was reviewed once
+more. The table keeps those findings with the run that now covers each of them. Runs named "CI run"
+are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targets or single
+`signoff sim` runs, all on the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 28 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, now
+   * - S1
+     - At ss, -40 C and 1.62 V together the replica switch XSP saturates at 14.5 uA, below the
+       1.75 Iref level, D_LO stays 1 and every code reads 1792.
+     - serious
+     - XSP 6 um wide and the replica receiver 12 um, so the switch saturates at 38 uA at that
+       corner (DC sweep) against 21.5 uA for a full-range replica.
+     - whole at slow: code 207 against an ideal 206.6 (0.048 C). The rows decisions and
+       decisions_low_supply (decision bench, every corner and 1.62 V) hold at zero wrong decisions.
+   * - S2
+     - first_code took the first VALID, so counters alone set it (55.75 us at slow with a code 175 C
+       off).
+     - serious
+     - whole.py times the first code within 0.5 C of the ideal converter and exits non-zero when
+       there is none.
+     - whole at every corner: 56.75 us. tests/test_measure.py checks the picking in both orders.
+   * - S3
+     - The start-up and loops benches loaded the front end with one diode and judged Ip and Ic only.
+     - moderate
+     - Both benches load the front end with ft_mirror and copier-like buses. The settle figures
+       judge Ip, Ic, I_A + I_B, ICAL, IOFF, J and the lines REFB, VNC, REFP, VBN and VPC.
+     - startup: 0.02 % within 1.74, 4.27 and 0.75 us at tt, slow and fast. loops: 67.3, 75.4 and
+       60.9 degrees (PTAT), 75.3, 90.0 and 67.4 degrees (CTAT).
+   * - S4
+     - copier_loop ran on ideal bias lines with 20 pF, regular PMOS sources and stale level loads.
+     - moderate
+     - copier_loop and copier_noise run on the front end, ft_mirror's own lines and level loads,
+       and both comparators.
+     - copier_loop: 58.7, 63.1 and 51.0 degrees at tt, slow and fast on the schematic copier,
+       50.5 degrees at fast on the extracted copier. make blocks prints the headroom at the top
+       held current: 0.150 V on XMS and 0.086 V on XMB at slow.
+   * - S5
+     - Matched units written with m= take one mismatch draw.
+     - moderate
+     - Every matched unit in ft_mirror is its own instance.
+     - spice/ft_mirror.spice has no m=. The mismatch runs below use it.
+   * - S6, P4
+     - Noise integrated to a 10 MHz brick wall, ICAL counted per conversion, the two samples
+       counted as independent, noiseless bias lines.
+     - moderate
+     - The noise bench weights by the copier's simulated sampling transfer, correlates the two
+       samples one period apart, keeps ICAL as a frozen error and takes every line from ft_mirror.
+     - noise: 0.32 C rms at tt with the extracted copier, not met (doc/failures.rst has the
+       attempts, signoff/pending the row).
+   * - P1
+     - A bypassed filter on the reference lines cannot settle before calibration.
+     - serious
+     - Only the Iin gate lines are filtered. 10 pF there still starved the references through the
+       capacitors' charging current (7.05 us to 0.02 % at tt), so the capacitors are 2 pF.
+     - startup, as in S3.
+   * - P2
+     - A lower gm/Id memory device has no headroom at the top of the range.
+     - serious
+     - XMM is kept. The headroom at the top held current is printed.
+     - make blocks CORNER=slow (copier_headroom).
+   * - P3
+     - A saturated memory gate slews back through XMS alone in 0.6 us, longer than a period, so one
+       out-of-range conversion corrupts the next.
+     - serious
+     - A recovery sink of three XMS units, switched in for the first half of a precharge period.
+       Pair A is precharged while pair B samples, B2 in period 25 and B1 in one added period.
+     - make recovery at slow: the forced conversion reads 1908 and the next one 207 against an
+       ideal 206.6. The logic test bench checks the new schedule (make test).
+   * - P5
+     - Replica tests a full Iref/4 from a level, and the x2 tap was one wide device (ratio 1.90 to
+       1.95).
+     - moderate
+     - The tap is two instances of XMM's geometry. The decision bench tests S at Iref/8 on either
+       side of each level with the idle gate floating.
+     - decision at tt, slow, fast and ff 125 C 1.62 V: no wrong decision, least margin 0.46 of
+       Iref/8. make mismatch: no wrong decision in 30 samples at tt, least margin 0.11 of Iref/8.
+   * - 7
+     - A test accepted almost any scale error.
+     - minor
+     - It asserts 1075.2 exactly.
+     - make test.
+   * - 8
+     - The supply ramp had no source impedance, and CI stopped on tools that Debian serves.
+     - minor
+     - 10 ohm in series with the ramp. .ci/run installs Icarus Verilog and the venv module with
+       apt-get where they are missing.
+     - CI run.
+   * - M1
+     - The front end's untrimmed code spreads from -134 to +76 LSB over 30 mismatch samples at tt,
+       and TRIM[6:0] spans only -64 to +63 LSB.
+     - serious
+     - None yet. The trim range or the spread must change before the accuracy rows are closed.
+     - make mismatch (front end, ideal conversion): trimmed error 2.65 C at the mean plus three
+       sigma, with 2.99 C in the worst sample, when the trim is not limited.

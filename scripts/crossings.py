@@ -9,7 +9,6 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "crossings")
-CONFIG = os.path.join(WORK, "crossings.toml")
 TABLE = os.path.join(ROOT, "doc", "crossings.rst")
 CELLS = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]
 JOBS = 4
@@ -34,12 +33,19 @@ CORNERS = [
 ]
 
 
-def write_config():
-    lines = ['kind = "models"', 'kit = "sky130"', "",
+def config_path(corner):
+    return os.path.join(WORK, f"crossings_{corner}.toml")
+
+
+# Concurrent runs of one configuration share its run folder, so each crossing has its own.
+def write_config(corner):
+    lines = [f'name = "crossings_{corner}"', 'kind = "models"', 'kit = "sky130"', "",
              "[models]", 'no_liberty = "crossing runs of the block benches only"', "",
              "[library]", f"cells = {CELLS!r}".replace("'", '"'), 'schematic = "spice/{cell}.spice"', "",
              "[spice]", 'options = "reltol=1e-4"', ""]
     for name, process, vdd, temp, passives in CORNERS:
+        if name != corner:
+            continue
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         if passives:
             lines += [f'res = "{passives}"', f'cap = "{passives}"']
@@ -47,12 +53,12 @@ def write_config():
     for bench, _, _ in BENCHES:
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"', ""]
     os.makedirs(WORK, exist_ok=True)
-    with open(CONFIG, "w") as handle:
+    with open(config_path(corner), "w") as handle:
         handle.write("\n".join(lines))
 
 
 def simulate(bench, corner):
-    command = ["signoff", "sim", os.path.relpath(CONFIG, ROOT), bench, "--corner", corner]
+    command = ["signoff", "sim", os.path.relpath(config_path(corner), ROOT), bench, "--corner", corner]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.MULTILINE)
@@ -115,8 +121,9 @@ print them, and a cell reads "failed" where the run failed.
 
 
 def main():
-    write_config()
-    jobs = [(bench, name) for bench, _, _ in BENCHES for name, *_ in CORNERS]
+    for name, *_ in CORNERS:
+        write_config(name)
+    jobs = [(bench, name) for name, *_ in CORNERS for bench, _, _ in BENCHES]
     print(f"crossings: {len(jobs)} runs, {JOBS} at a time", flush=True)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:

@@ -26,34 +26,60 @@ decoder are synthesisable SystemVerilog, which runs in ngspice through d_cosim a
 
 ## Results
 
-Each figure comes from a schematic simulation on transistors in this repository, in the
+Each figure comes from a simulation on transistors in this repository, in the
 `signoff run signoff/foytherm.toml` that `.ci/run` makes ("CI run"), unless the row says otherwise.
+The 1:8 pair and the four copiers are simulated from their extracted layouts (capacitance only), and
+the rest of the circuit from its schematic.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| First calibrated code after a 10 us ramp | 60 us | 55.75 us at tt, slow and fast | CI run, whole |
-| Supply current, tt, 1.8 V | 350 uA | 243 uA | CI run, whole |
-| Untrimmed reading at 27 C, tt | 3.0 C | code 783, 27.00 C (0.001 C) | CI run, whole |
-| Calibrated code against an ideal converter | 0.5 C | 0.003 C at tt, 0.002 C at fast, 175 C at slow (not met) | CI run, whole |
-| PTAT loop phase margin | 50 deg | 67.2 tt, 75.3 slow, 60.9 fast | CI run, loops |
-| CTAT loop phase margin | 50 deg | 75.3 tt, 90.0 slow, 67.4 fast | CI run, loops |
-| Copier phase margin, least of four at both current extremes | 50 deg | 64.8 tt, 52.0 slow, 50.6 fast | CI run, copier_loop |
-| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.05 tt, 3.37 slow, 0.44 fast | CI run, startup |
-| Front end within 0.02 % after the ramp (project row) | 5 us | 1.67 tt, 4.11 slow, 0.76 fast | CI run, startup |
-| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.47 to 0.48 C rms, not met | CI run, noise |
+| First correct code after a 10 us ramp (within 0.5 C of the ideal converter) | 60 us | RESULT_FIRST | CI run, whole |
+| Supply current, tt, 1.8 V | 350 uA | RESULT_IDD | CI run, whole |
+| Untrimmed reading at 27 C, tt | 3.0 C | RESULT_READING | CI run, whole |
+| Calibrated code against an ideal converter | 0.5 C | RESULT_MAIN | CI run, whole |
+| PTAT loop phase margin | 50 deg | RESULT_PTAT | CI run, loops |
+| CTAT loop phase margin | 50 deg | RESULT_CTAT | CI run, loops |
+| Copier phase margin, least of four at both current extremes | 50 deg | RESULT_COPIER | CI run, copier_loop |
+| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | RESULT_SETTLE | CI run, startup |
+| Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | RESULT_FINE | CI run, startup |
+| Wrong decisions with S at Iref/8 from each level (project row) | 0 | RESULT_DECISION | CI run, decision |
+| Copier error curvature over the held range (project row) | 0.5 LSB | RESULT_CURVE | CI run, copier_error |
+| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | RESULT_NOISE | CI run, noise |
 | Temperature error, supply shift, INL, model agreement | see the specification | not measured, the model is not built | |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
 
-The supply current is the transient average of the VDD current over one conversion. It leaves out
-the logic, which runs in d_cosim and draws nothing, and the bench's clock and reset drivers.
-The noise figure is an estimate, because ngspice's devices are silent in transient: it adds the
-front end and mirror array's .noise (0.42 C), one copier's sampled noise in its memorizing phase
-(0.22 C) and quantization.
+The supply current is the transient average of the VDD current over the conversion that ends at the
+first code. It leaves out the logic, which runs in d_cosim and draws nothing, and the bench's clock and
+reset drivers. The noise figure is an estimate, because ngspice's devices are silent in transient. It
+weights the .noise spectra of the front end, the mirror array and the copiers by the copier's own
+simulated sampling transfer, counts the two input samples of a conversion as correlated, and adds
+quantization.
 
-One whole-circuit run at tt (72 us, about 500 devices and the logic) took about 17.5 CPU minutes,
-measured with `time` on `signoff sim ... whole --corner tt`, which runs it twice. The CI run's
-`signoff run` took 1,427 s on 8 cores. An earlier full `signoff run` of the same benches, timed
-with `time`, used 137 CPU minutes.
+Runs outside CI, all on the schematic:
+
+| Run | Result |
+|---|---|
+| `make recovery`: one Iref pushed into the input at slow for one conversion | that conversion reads 1908, the next one 207 against an ideal 206.6 |
+| `make mismatch`: front end over 30 samples at tt, trimmed at 27 C, ideal conversion | 2.65 C at the mean plus three sigma, untrimmed spread -134 to +76 LSB |
+| `make mismatch`: decisions over 30 samples at tt | no wrong decision, least margin 0.11 of Iref/8 |
+| `make crossings`: each block's shortest bench at the crossings | doc/crossings.rst |
+
+RESULT_CPU
+
+## Layout
+
+The drawn cells are Magic Tcl scripts under layout/ that place the kit's devices and wire them. `make
+layout` writes them into build/layout, and each has its own configuration of kind analog in signoff/,
+which checks DRC in KLayout and Magic, LVS with netgen, and one row on the extracted cell.
+
+| Cell | Area | Own row | Picture |
+|---|---|---|---|
+| ft_pnp_pair | 383 um2 | delta-VBE at equal currents, scaled to 27 C: 54.8 mV at tt | doc/ft_pnp_pair.png |
+| ft_copier | 6,164 um2 | held-current error of one copy: -10.2 nA at tt | doc/ft_copier.png |
+
+The pair is a 3x3 common centroid with the single unit in the centre. In the copier the memory device
+sits between the two units of its x2 replica, and the hold capacitor and the memory gate are kept away
+from the switch drive lines. The mirror array is not drawn yet.
 
 ## Ports
 
@@ -74,12 +100,17 @@ from the accuracy bench (`make transfer`). The benches and this page read it fro
 ## Operation
 
 After RST_N is released, the sequencer waits ten periods for the bias, then converts two calibration
-inputs and starts temperature conversions, 26 periods each. Both calibrations sample the 3 Iref/8 input,
+inputs and starts temperature conversions, 27 periods each. Both calibrations sample the 3 Iref/8 input,
 and the second adds the reference halves I_A and I_B during sampling, so the two sampled sums differ by
 exactly I_A + I_B. That difference is the decoder's scale, so unit mismatch in the calibration input
 cannot enter the radix estimate. The first digit of each calibration is forced. The decoder accumulates
 the radix-2 value V0 and its first-order radix term V1 as the digits arrive, and every temperature code
 is r0 = V0 - delta V1 + kappa, with delta and kappa from the two calibrations.
+
+Every copier starts each conversion from its bias point. Pair A is precharged while pair B samples
+the input, B2 in period 25 while B1's replica makes the last digit, and B1 in period 26. During the
+first half of a precharge period a recovery sink in the copier pulls a gate that an out-of-range
+residue left off back within about 0.2 us, so one conversion out of range does not corrupt the next.
 
 ## Tools
 
@@ -92,8 +123,11 @@ The project needs these on the PATH:
 | Icarus Verilog (`iverilog`, `vvp`) | the logic image for d_cosim and the logic test benches |
 | Yosys with read_slang | the logic's synthesis check |
 | Python 3 with pytest | measurement scripts and their tests |
+| Magic, netgen and KLayout | the drawn cells, their DRC, LVS and extraction |
 
-The process kit is sky130A under `$PDK_ROOT`.
+The process kit is sky130A under `$PDK_ROOT`. `.ci/run` installs Icarus Verilog and Python's venv
+module with apt-get where they are missing, and stops with a message if a tool that no registry serves
+is missing.
 
 ## Commands
 
@@ -106,13 +140,18 @@ Run the tests:
 
     .ci/run
 
-`.ci/run` builds everything from source, prints the open items in signoff/pending, runs
-`signoff run signoff/foytherm.toml` on all cores, and then the project's own tests (`make test`).
+`.ci/run` builds the logic and the drawn cells from source, prints the open items in signoff/pending,
+runs `signoff run` on every configuration in signoff/ on all cores, and then the project's own tests
+(`make test`).
+
+Longer runs are make targets whose results are recorded above: `make recovery`, `make mismatch` and
+`make crossings`. `make blocks CORNER=slow` runs the block benches outside sign-off, with the copier
+headroom on the schematic.
 
 ## Sign-off and open items
 
 `signoff run signoff/foytherm.toml` judges every row of the specification at the tt, slow and fast
-corners. Rows that are not met yet, and every cell layout and fault that is not built yet, are listed
+corners, and signoff/ft_pnp_pair.toml and signoff/ft_copier.toml judge the drawn cells. Rows that are not met yet, and every cell layout and fault that is not built yet, are listed
 with their reasons in signoff/pending, which CI prints. Such a run ends in `SIGNOFF OPEN`, which is
 not a sign-off.
 
