@@ -1,65 +1,60 @@
 * loop_step
 
+.include spice/ft_frontend.spice
 .include spice/ft_loop.spice
-
-* build bench sources from cascoded transistors, with m for exact ratios
-.subckt bench_psource OUT VBP VPC VDD units=1
-XM1 M VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
-XM2 OUT VPC M VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-.subckt bench_nsource OUT VBN VNC VSS units=1
-XM1 M VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units}
-XM2 OUT VNC M VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* make the bias lines, 1.25 uA each
-IBN VDD VBN 1.25u
-XDBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-INC VDD VNC 1.25u
-XDNC VNC VNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-IBP VBP0 VSS 1.25u
-XDBP VBP0 VBP0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IPC VPC0 VSS 1.25u
-XDPC VPC0 VPC0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bias from the front end and mirror array
+XFE IP IC VDD VSS ft_frontend
+XMIR IP IC IA_S IB_S I0_S IINP_MIR IINN_S ICAL IOFF_S REPLO REPHI VBN VNC VDD VSS ft_mirror
 
-* decouple VBN and VNC like lines of the mirror array
-CDBN VBN VSS 20p
-CDNC VNC VSS 20p
-
-* Buffer the bench-only PMOS lines. Switching kicks every gate on them through Cgd, and a bare 1.25 uA
-* diode recovers in about 300 ns, which would move the bench references inside a period.
-EBP VBP 0 VBP0 0 1
-EPC VPC 0 VPC0 0 1
-
-* step the input reference, 9.34 uA then 13 uA out of IINP (Iin = 0.434 and 0.8 Iref with IINN at 5 uA)
-IBPI0 VBPI0 VSS 1.1675u
-XDBPI0 VBPI0 VBPI0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IBPI1 VBPI1 VSS 1.625u
-XDBPI1 VBPI1 VBPI1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VSEL SEL 0 PWL(0 0 12500n 0 12501n 1)
-BBPI VBPI 0 V = v(VBPI0) + (v(VBPI1) - v(VBPI0))*v(SEL)
-
-* feed the current inputs, each through an ammeter
-XIA IA_S VBP VPC VDD bench_psource units=4
+* meter the mirror outputs
 VMIA IA_S IA 0
-XIB IB_S VBP VPC VDD bench_psource units=4
 VMIB IB_S IB 0
-XI0 I0_S VBP VPC VDD bench_psource units=2
 VMI0 I0_S I0 0
-XICAL ICAL VBP VPC VDD bench_psource units=3
-XIINP IINP_S VBPI VPC VDD bench_psource units=8
-VMINP IINP_S IINP 0
-XIINN IINN_S VBN VNC VSS bench_nsource units=4
 VMINN IINN IINN_S 0
-XIOFF IOFF_S VBN VNC VSS bench_nsource units=2
 VMOFF IOFF IOFF_S 0
 
-* load the replica outputs with the comparator levels
-XLLO REPLO VBP VPC VDD bench_psource units=15
-XLHI REPHI VBP VPC VDD bench_psource units=13
+* Dump the mirror's own input current, so that its cascode and lines run as in the circuit. The loop
+* takes the bench step below instead, because the front end gives Iin at one temperature only.
+XDINP IINP_MIR VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the loop's own dump switch
+
+* Make the input step from a second front end, which keeps bench loads off the circuit's own IP and IC
+* lines. Input 0 is six Ic/5 and 1.2 Ip/8 (IINN + 0.4 Iref), and input 1 adds 3 Iref/8, so both follow
+* IINN and IOFF over the corners. They follow only roughly: at slow the fixed digits take the last pair
+* sum of input 1 down to about -0.8 Iref.
+XFE2 IP2 IC2 VDD VSS ft_frontend
+XSDP IP2 IP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; the mirror's eight Ip diodes
+XSDC IC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; the mirror's five Ic diodes
+
+* sum input 0
+XSC0 SUM IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 ; six Ic/5 units
+XSP0 SUM IP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; 1.2 Ip/8 units
+
+* add 3 Iref/8 at 12.5 us with a 1 ns edge
+XSC1 STEP_D IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=8 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 ; 1.875 Ic/5 units
+XSP1 STEP_D IP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=8 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; 1.125 Ip/8 units
+XSSW SUM STEP STEP_D VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the loop's dump switch size, 4 uA at most
+VSTEP STEP_L 0 PWL(0 0 12500.5n 0 12501.5n {vdd})
+RSTEP STEP_L STEP 500
+
+* source the sum into IINP through the mirror's output stage
+XSPD SUM SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; the mirror's PMOS unit, 8 for up to 13 uA
+XSPO IINP_M SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; 1:1 copy
+XSPC IINP_S VPC2 IINP_M VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the mirror's IINP cascode
+XSBC VPC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one Ic/5 unit, about the mirror's VPC current
+XSBD VPC2 VPC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the mirror's VPC diode
+VMINP IINP_S IINP 0
+
+* decide on the levels as in ft_top
+XCMPLO REPLO CLK DLO VDD VSS ft_comparator
+XCMPHI REPHI CLK DHI VDD VSS ft_comparator
+CDLO DLO VSS 5f ; logic input
+CDHI DHI VSS 5f ; logic input
+CCMPLO REPLO VSS 30f ; wire estimate
+CCMPHI REPHI VSS 30f ; wire estimate
 
 * clock at 2 MHz, and controls with 1 ns edges 0.5 ns after each rising clock edge
 VCLK CLK_L 0 PULSE(0 {vdd} 0 1n 1n 249n 500n)
@@ -148,9 +143,23 @@ set num_threads=1
 save i(vamma) i(vammb) i(vmia) i(vmib) i(vmi0) i(vminp) i(vminn) i(vmoff) v(replo) v(rephi)
 echo "loop_step: 44 periods of 500 ns"
 tran 0.5n 22000n
-let iref = 10u
 let bad = 0
 let worst = 0
+
+* take Iref from the reference halves
+let ia_ref = 1e99
+meas tran ia_ref avg i(vmia) from=1435n to=1495n
+if ia_ref > 1e98
+  let bad = bad + 1
+end
+let ib_ref = 1e99
+meas tran ib_ref avg i(vmib) from=1435n to=1495n
+if ib_ref > 1e98
+  let bad = bad + 1
+end
+let iref = ia_ref + ib_ref
+let iref_ua = iref/1u
+echo "loop_step: Iref $&iref_ua uA from I_A + I_B"
 
 * read each held current back over the last 60 ns of its period
 * check input 0

@@ -25,7 +25,8 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - The whole bench converts both calibrations and the temperature input on transistors
        (whole bench in the CI run: code 783 against an ideal 783.02 at tt, 1650 against 1650.02 at fast; at slow it gives 1792 against 207, which is listed in signoff/pending). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
        loop with copier gain errors of +1.5 % and -1.5 % (make test). The loop_step bench checks the
-       transistor step against the recursion (step error 2.9 % of Iref with the earlier switch driver).
+       transistor step against the recursion on the mirror array's own lines (step error 0.21 % of
+       Iref at tt, 0.24 % at slow, 0.20 % at fast, make blocks).
    * - 2
      - The idle copier holds half the pair sum, so the comparator margin was Iref/16.
      - serious

@@ -92,10 +92,11 @@ Steering switches too weak at slow
    the copier's DC loop gain fell to 34 dB. The steering switches are now 8 um wide.
 
 Step error of 3 %
-   loop_step gives a step error of 2.5 to 3.2 % of Iref at every corner. The main cause found is
-   the shared VBN line, which moves by 0.67 mV between a copier's memorize and its send (about 54 nA of
-   J), because an idle copier's drain falls to VSS and its bias sink's gate charge lands on VBN. With
-   VBN and VNC held stiff in a scratch run, one copy's error fell from 58 nA to 13 nA. Not fixed yet.
+   loop_step gave a step error of 2.5 to 3.2 % of Iref at every corner while it made its own bias
+   lines from 1.25 uA diodes with 20 pF, which recover from each switching kick over about a period.
+   On the front end and the mirror array's own lines, with the comparators on the level nodes, it
+   gives 0.21, 0.24 and 0.20 % of Iref at tt, slow and fast (make blocks). No circuit was changed
+   for it.
 
 Whole circuit too slow to simulate
    The first switch driver had 28 transistors for each of the 25 controls, three quarters of all
