@@ -6,10 +6,10 @@
 
 import os
 import re
-import subprocess
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import whole  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = os.getcwd()
@@ -29,22 +29,11 @@ let middle = code[0]
 echo "code at 27 = $&middle"
 """
     return f"""front end and mirror array under mismatch
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {os.path.join(ROOT, 'spice', 'ft_frontend.spice')}
+{whole.includes(env, ['ft_frontend'])}
 VDD vdd 0 {{vdd}}
 XFE ip ic vdd 0 ft_frontend
 XMIR ip ic ia ib i0 iinp iinn ical ioff lvllo lvlhi vbn vnc vdd 0 ft_mirror
-VIA ia 0 0.8
-VIB ib 0 0.8
-VI0 i0 0 0.8
-VINP iinp 0 0.8
-VINN iinn 0 0.8
-VCAL ical 0 0.8
-VOFF ioff 0 0.8
-VLL lvllo 0 0.9
-VLH lvlhi 0 0.9
-.control
+{whole.MIRROR_LOADS}.control
 set num_threads=1
 {sweeps}
 .endc
@@ -65,25 +54,14 @@ def code_for(temp, transfer):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"frontend_mismatch: not run by signoff, missing {' '.join(missing)}")
-    env = {name: os.environ[name] for name in names}
+    env = whole.environment()
     transfer = measure.load_transfer(os.path.join(ROOT, "benches", "transfer.json"))
 
     # simulate the three temperatures
-    path = os.path.join(env["SIGNOFF_DIR"], "frontend_mismatch.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(env))
-    print("frontend_mismatch: running three operating points", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(path + ".log", "w") as handle:
-        handle.write(log)
+    log = whole.run_ngspice("frontend_mismatch.sp", deck(env), env["SIGNOFF_DIR"])
     codes = {float(temp): float(code) for temp, code in re.findall(r"^code at (\S+) = (\S+)", log, re.M)}
-    if result.returncode != 0 or sorted(codes) != sorted(TEMPS):
-        sys.exit(f"frontend_mismatch: simulation failed, see {path}.log")
+    if sorted(codes) != sorted(TEMPS):
+        sys.exit("frontend_mismatch: a temperature gave no code")
 
     # trim once at 27 C, then read both ends
     trim = code_for(27.0, transfer) - codes[27.0]
