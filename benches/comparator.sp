@@ -12,7 +12,8 @@ CQ q 0 5f
 set num_threads=1
 save v(q) v(clk) v(in) v(x1.ref)
 tran 1n 40u
-meas tran tflip when v(q)=0.9 rise=1
+* Skip the first microsecond, where the SR latch settles from its power-up state.
+meas tran tflip when v(q)=0.9 rise=1 from=1u
 let ioff = -2u + 4u*(tflip-250n)/40u
 let ioffn = ioff*1e9
 echo "offset_na = $&ioffn"

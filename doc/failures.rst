@@ -170,3 +170,17 @@ Noise of 0.33 C rms (attempt 2 of 3)
    low-pass on the Iin gate lines was added (2 pF, see above). The noise bench at tt gives 0.33 C
    rms: front end 2.57 LSB, copiers 1.11 LSB, quantization 0.29 LSB. The largest single source is
    now the VBN diode, whose noise reaches J in every copier, followed by the PTAT op-amp.
+
+Noise of 0.19 C rms with a start-up failure (attempt 3 of 3, not kept)
+   A low-pass was put between the VBN diode and the copier bias lines (the diode, its feeders and
+   XMBP on their own node, 200 kOhm and 10 pF to the filtered VBN, with XMOFF and every J gate on the
+   filtered line), the Iref feeders were moved onto the filtered IPF and ICF lines, and those lines
+   got 10 pF behind 200 kOhm. Such filters cannot settle before calibration, so three switches
+   bypassed the resistors while the supply ramps and during the bias wait, driven by a new logic bit
+   through a slow driver. In a scratch copy the noise bench gave 0.190 to 0.195 C rms at tt, slow
+   and fast. The start-up bench then met 0.02 % within 2.04 us at tt but only after 7.56 us at slow
+   and 6.20 us at fast: while the bypass gates move, IP and IC shift by 20 to 27 uV, and what is left
+   on the 10 pF filters when the switches open decays through two 2 us filters in series. The whole
+   circuit at slow read 197 against an ideal 206.6 (1.16 C), which was not traced. The change was not
+   kept. A next attempt must leave the reference lines unfiltered at start-up, for example by a
+   filter whose capacitor is precharged from its own copy of the line rather than bypassed.

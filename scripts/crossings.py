@@ -2,6 +2,7 @@
 """Crossing runs of the block benches"""
 
 import concurrent.futures
+import json
 import os
 import re
 import subprocess
@@ -10,6 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "crossings")
 TABLE = os.path.join(ROOT, "doc", "crossings.rst")
+RESULTS = os.path.join(WORK, "results.json")
 CELLS = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]
 JOBS = 4
 
@@ -64,8 +66,13 @@ def simulate(bench, corner):
     match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.MULTILINE)
     figures = {}
     if match:
-        for key, value in re.findall(r"(\w+)=([-+0-9.eE]+|nan|inf)", match.group(1)):
-            figures[key] = float(value)
+        # Ranges over several runs (a..b) are left out, only single values are kept.
+        for item in match.group(1).split(", "):
+            key, _, value = item.partition("=")
+            try:
+                figures[key.strip()] = float(value)
+            except ValueError:
+                continue
     if result.returncode != 0 or not match:
         figures["failed"] = True
     print(f"crossings: {bench} at {corner}: {figures}", flush=True)
@@ -98,7 +105,8 @@ def write_table(results):
 
 Each block's shortest bench was run on the schematic at the crossings of process, supply and
 temperature that the operating ranges allow, and with the passives set against the transistors.
-``make crossings`` (scripts/crossings.py) made this page; the figures are printed as the benches
+``make crossings`` (scripts/crossings.py) made this page, and ``python3 scripts/crossings.py BENCH``
+reruns one bench and keeps the others' last results; the figures are printed as the benches
 print them, and a cell reads "failed" where the run failed.
 
 .. list-table::
@@ -120,15 +128,22 @@ print them, and a cell reads "failed" where the run failed.
         handle.write(text)
 
 
-def main():
+def main(only):
     for name, *_ in CORNERS:
         write_config(name)
-    jobs = [(bench, name) for name, *_ in CORNERS for bench, _, _ in BENCHES]
-    print(f"crossings: {len(jobs)} runs, {JOBS} at a time", flush=True)
+
+    # Rerun only the named benches, keeping the last results of the others
     results = {}
+    if only:
+        with open(RESULTS) as handle:
+            results = {tuple(key.split("@")): figures for key, figures in json.load(handle).items()}
+    jobs = [(bench, name) for name, *_ in CORNERS for bench, _, _ in BENCHES if not only or bench in only]
+    print(f"crossings: {len(jobs)} runs, {JOBS} at a time", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         for bench, corner, figures in pool.map(lambda job: simulate(*job), jobs):
             results[(bench, corner)] = figures
+    with open(RESULTS, "w") as handle:
+        json.dump({f"{bench}@{corner}": figures for (bench, corner), figures in results.items()}, handle, indent=1)
     write_table(results)
     failed = [key for key, figures in results.items() if figures.get("failed")]
     print(f"crossings: wrote {os.path.relpath(TABLE, ROOT)}, {len(failed)} failed runs", flush=True)
@@ -136,4 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
