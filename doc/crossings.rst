@@ -1,0 +1,73 @@
+Crossing runs
+=============
+
+Each block's shortest bench was run on the schematic at the crossings of process, supply and
+temperature that the operating ranges allow, and with the passives set against the transistors.
+``make crossings`` (scripts/crossings.py) made this page, and ``python3 scripts/crossings.py BENCH``
+reruns one bench and keeps the others' last results; the figures are printed as the benches
+print them, and a cell reads "failed" where the run failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Condition
+   * - ss_cold_low
+     - ss, -40 C, 1.62 V
+   * - ff_hot_low
+     - ff, 125 C, 1.62 V
+   * - ss_hot_low
+     - ss, 125 C, 1.62 V
+   * - ff_cold_high
+     - ff, -40 C, 1.98 V
+   * - ff_hot_high_passives_high
+     - ff, 125 C, 1.98 V, res and cap high
+   * - ss_cold_low_passives_low
+     - ss, -40 C, 1.62 V, res and cap low
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench (block)
+     - ss_cold_low
+     - ff_hot_low
+     - ss_hot_low
+     - ff_cold_high
+     - ff_hot_high_passives_high
+     - ss_cold_low_passives_low
+   * - loops (front end)
+     - ptat_pm_deg 66.75, ctat_pm_deg 81.56
+     - ptat_pm_deg 70.06, ctat_pm_deg 79.23
+     - ptat_pm_deg 70.74, ctat_pm_deg 80
+     - ptat_pm_deg 65.06, ctat_pm_deg 73.59
+     - ptat_pm_deg 81.64, ctat_pm_deg 85.25
+     - ptat_pm_deg 57.12, ctat_pm_deg 73.22
+   * - mirror_dc (mirror array)
+     - iref_ua 9.333
+     - iref_ua 9.73
+     - iref_ua 9.616
+     - iref_ua 9.466
+     - iref_ua 9.745
+     - iref_ua 9.333
+   * - copier_loop (copier)
+     - pm_deg 60.58
+     - pm_deg 53.24
+     - pm_deg 51.81
+     - pm_deg 63.77
+     - pm_deg 55.3
+     - pm_deg 57.19
+   * - decision (replica and comparators)
+     - decision_errors 0
+     - decision_errors 0
+     - decision_errors 0
+     - decision_errors 0
+     - decision_errors 0
+     - decision_errors 0
+   * - comparator (comparator)
+     - offset_na 4.792
+     - offset_na 200.3
+     - offset_na 150.4
+     - offset_na 250.3
+     - offset_na 600.2
+     - offset_na 4.792
