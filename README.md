@@ -33,18 +33,18 @@ the rest of the circuit from its schematic.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| First correct code after a 10 us ramp (within 0.5 C of the ideal converter) | 60 us | RESULT_FIRST | CI run, whole |
-| Supply current, tt, 1.8 V | 350 uA | RESULT_IDD | CI run, whole |
-| Untrimmed reading at 27 C, tt | 3.0 C | RESULT_READING | CI run, whole |
-| Calibrated code against an ideal converter | 0.5 C | RESULT_MAIN | CI run, whole |
-| PTAT loop phase margin | 50 deg | RESULT_PTAT | CI run, loops |
-| CTAT loop phase margin | 50 deg | RESULT_CTAT | CI run, loops |
-| Copier phase margin, least of four at both current extremes | 50 deg | RESULT_COPIER | CI run, copier_loop |
-| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | RESULT_SETTLE | CI run, startup |
-| Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | RESULT_FINE | CI run, startup |
-| Wrong decisions with S at Iref/8 from each level (project row) | 0 | RESULT_DECISION | CI run, decision |
-| Copier error curvature over the held range (project row) | 0.5 LSB | RESULT_CURVE | CI run, copier_error |
-| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | RESULT_NOISE | CI run, noise |
+| First correct code after a 10 us ramp (within 0.5 C of the ideal converter) | 60 us | 56.75 us at tt, slow and fast | CI run, whole |
+| Supply current, tt, 1.8 V | 350 uA | 251 uA | CI run, whole |
+| Untrimmed reading at 27 C, tt | 3.0 C | code 782, 26.88 C (0.12 C) | CI run, whole |
+| Calibrated code against an ideal converter | 0.5 C | 0.12 C at tt, 0.048 C at slow, 0.002 C at fast | CI run, whole |
+| PTAT loop phase margin | 50 deg | 67.3 tt, 75.4 slow, 60.9 fast | CI run, loops |
+| CTAT loop phase margin | 50 deg | 75.3 tt, 90.0 slow, 67.4 fast | CI run, loops |
+| Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.2 slow, 50.5 fast | CI run, copier_loop |
+| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.12 tt, 3.51 slow, 0.56 fast | CI run, startup |
+| Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | 1.74 tt, 4.27 slow, 0.74 fast | CI run, startup |
+| Wrong decisions with S at Iref/8 from each level (project row) | 0 | 0 at every corner, and at 1.62 V on every corner | CI run, decision |
+| Copier error curvature over the held range (project row) | 0.5 LSB | 0.07 tt, 0.12 slow, 0.24 fast | CI run, copier_error |
+| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.32 tt, 0.31 slow, 0.33 fast (process corners at 27 C), not met | CI run, noise |
 | Temperature error, supply shift, INL, model agreement | see the specification | not measured, the model is not built | |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
 
@@ -55,7 +55,7 @@ weights the .noise spectra of the front end, the mirror array and the copiers by
 simulated sampling transfer, counts the two input samples of a conversion as correlated, and adds
 quantization.
 
-Runs outside CI, all on the schematic:
+Runs outside CI, on the schematic (make mismatch takes the pair extracted):
 
 | Run | Result |
 |---|---|
@@ -64,7 +64,11 @@ Runs outside CI, all on the schematic:
 | `make mismatch`: decisions over 30 samples at tt | no wrong decision, least margin 0.11 of Iref/8 |
 | `make crossings`: each block's shortest bench at the crossings | doc/crossings.rst |
 
-RESULT_CPU
+One whole-circuit run (57 us, 567 devices and the logic) took about 17 CPU minutes, measured with
+`time` on `signoff sim signoff/foytherm.toml whole --corner tt`, which runs it twice (33.7 CPU minutes
+while every core of the machine was busy). That is over the 15 minutes aimed at, and is listed in
+signoff/pending. The whole `.ci/run` took 24.3 minutes on 8 cores and 152.7 CPU minutes, measured with
+`time`.
 
 ## Layout
 
