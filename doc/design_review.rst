@@ -136,7 +136,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - serious
      - XSP 6 um wide and the replica receiver 12 um, so the switch saturates at 38 uA at that
        corner (DC sweep) against 21.5 uA for a full-range replica.
-     - whole at slow: code 207 against an ideal 206.6 (0.048 C). The rows decisions and
+     - whole at slow in the CI run: code 207 against an ideal 206.6 (0.048 C). The rows decisions and
        decisions_low_supply (decision bench, every corner and 1.62 V) hold at zero wrong decisions.
    * - S2
      - first_code took the first VALID, so counters alone set it (55.75 us at slow with a code 175 C
@@ -157,8 +157,8 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - moderate
      - copier_loop and copier_noise run on the front end, ft_mirror's own lines and level loads,
        and both comparators.
-     - copier_loop: 58.7, 63.1 and 51.0 degrees at tt, slow and fast on the schematic copier,
-       50.5 degrees at fast on the extracted copier. make blocks prints the headroom at the top
+     - copier_loop in the CI run, on the extracted copiers: 58.1, 61.2 and 50.5 degrees at tt, slow
+       and fast. make blocks prints the headroom at the top
        held current: 0.150 V on XMS and 0.086 V on XMB at slow.
    * - S5
      - Matched units written with m= take one mismatch draw.
