@@ -64,10 +64,10 @@ Runs outside CI, on the schematic (make mismatch takes the pair extracted):
 | `make mismatch`: decisions over 30 samples at tt | no wrong decision, least margin 0.11 of Iref/8 |
 | `make crossings`: each block's shortest bench at the crossings | doc/crossings.rst |
 
-One whole-circuit run (57 us, 567 devices and the logic) took about 17 CPU minutes, measured with
-`time` on `signoff sim signoff/foytherm.toml whole --corner tt`, which runs it twice (33.7 CPU minutes
-while every core of the machine was busy). That is over the 15 minutes aimed at, and is listed in
-signoff/pending. The whole `.ci/run` took 24.3 minutes on 8 cores and 152.7 CPU minutes, measured with
+One whole-circuit run (57 us, 567 devices and the logic) took 15.1 CPU minutes, measured with `time`
+on `signoff sim signoff/foytherm.toml whole --corner tt`, which runs it twice (30.2 CPU minutes on an
+otherwise idle machine, 33.7 while every core was busy). That is just over the 15 minutes aimed at,
+and is listed in signoff/pending. The whole `.ci/run` took 24.3 minutes on 8 cores and 152.7 CPU minutes, measured with
 `time`.
 
 ## Layout
