@@ -77,7 +77,8 @@ recovery: logic
 	$(SIGNOFF) sim build/recovery.toml recovery --corner slow
 
 # fixed-seed mismatch at typical, 30 samples: the front end trimmed at 27 C and converted ideally
-# (about 5 CPU minutes), and the comparator decisions at the RSD tolerance (about 60 CPU minutes)
+# (about 5 CPU minutes), the comparator decisions at the RSD tolerance (about 60 CPU minutes) and
+# the copier error of one pair (about 75 CPU minutes)
 mismatch: logic layout
 	mkdir -p build
 	printf '%s\n' 'name = "mismatch"' 'include = "signoff/foytherm.limits.toml"' '[library]' \
@@ -87,9 +88,13 @@ mismatch: logic layout
 	  '[[bench]]' 'name = "frontend_mismatch"' 'command = "python3 benches/frontend_mismatch.py"' \
 	  'cell = ["ft_pnp_pair", "ft_opamp", "ft_mirror"]' \
 	  '[[bench]]' 'name = "decision"' 'deck = "benches/decision.sp"' \
+	  '[[bench]]' 'name = "copier_error"' 'deck = "benches/copier_error.sp"' \
 	  '[[spec]]' 'name = "frontend_trimmed_error"' 'figure = "frontend_mismatch.trimmed_error_c"' 'max = 3.0' \
 	  'samples = 30' 'statistic = "3sigma"' 'corners = ["tt"]' 'reason = "mismatch at typical"' 'unit = "C"' \
 	  '[[spec]]' 'name = "decisions_mismatch"' 'figure = "decision.decision_errors"' 'max = 0' \
-	  'samples = 30' 'corners = ["tt"]' 'reason = "mismatch at typical"' > build/mismatch.toml
+	  'samples = 30' 'corners = ["tt"]' 'reason = "mismatch at typical"' \
+	  '[[spec]]' 'name = "copier_curvature_mismatch"' 'figure = "copier_error.copier_curve_dev_lsb"' 'max = 0.5' \
+	  'samples = 30' 'corners = ["tt"]' 'reason = "mismatch at typical"' 'unit = "LSB"' > build/mismatch.toml
 	$(SIGNOFF) sim build/mismatch.toml frontend_mismatch --corner tt
 	$(SIGNOFF) sim build/mismatch.toml decision --corner tt
+	$(SIGNOFF) sim build/mismatch.toml copier_error --corner tt

@@ -164,7 +164,9 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - Matched units written with m= take one mismatch draw.
      - moderate
      - Every matched unit in ft_mirror is its own instance.
-     - spice/ft_mirror.spice has no m=. The mismatch runs below use it.
+     - spice/ft_mirror.spice has no m=. make mismatch uses it: the copier error of one pair keeps
+       its curvature between 0.04 and 0.09 LSB over 30 samples at tt. The whole circuit under
+       mismatch has no run yet.
    * - S6, P4
      - Noise integrated to a 10 MHz brick wall, ICAL counted per conversion, the two samples
        counted as independent, noiseless bias lines.

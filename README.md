@@ -62,6 +62,7 @@ Runs outside CI, on the schematic (make mismatch takes the pair extracted):
 | `make recovery`: one Iref pushed into the input at slow for one conversion | that conversion reads 1908, the next one 207 against an ideal 206.6 |
 | `make mismatch`: front end over 30 samples at tt, trimmed at 27 C, ideal conversion | 2.65 C at the mean plus three sigma, untrimmed spread -134 to +76 LSB |
 | `make mismatch`: decisions over 30 samples at tt | no wrong decision, least margin 0.11 of Iref/8 |
+| `make mismatch`: copier error of one pair over 30 samples at tt | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
 | `make crossings`: each block's shortest bench at the crossings | doc/crossings.rst |
 
 One whole-circuit run (57 us, 567 devices and the logic) took 15.1 CPU minutes, measured with `time`
