@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import whole  # noqa: E402
 import measure  # noqa: E402
 
-# Push one Iref into bus B while the first temperature conversion samples, which puts the
-# residue far outside its range, then judge the conversion after it.
+# Push 10 uA, about one Iref, into bus B while the first temperature conversion samples, which
+# puts the residue far outside its range, then judge the conversion after it.
 EXCESS = 10e-6
 INJECT_UNTIL = 50e-6
 STOP = whole.FIRST_CODE + whole.CONVERSION_PERIODS * whole.PERIOD + whole.PERIOD / 2

@@ -52,5 +52,7 @@ XCCB BUS_B VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 CBA BUS_A VSS 60f ; wire estimate
 CBB BUS_B VSS 60f ; wire estimate
 CREP REP VSS 30f ; wire estimate
+CRECA RECOVER_A VSS 30f ; wire estimate, the recovery drive runs to both copiers of a pair
+CRECB RECOVER_B VSS 30f ; wire estimate
 
 .ends

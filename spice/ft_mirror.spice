@@ -49,6 +49,8 @@ XRIPF IP IPF VSS sky130_fd_pr__res_high_po_0p35 l=100   ; 100 kOhm, a pole well 
 XCIPF IPF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, larger ones starve the references at start-up
 XRICF IC ICF VSS sky130_fd_pr__res_high_po_0p35 l=100   ; the same pole for the Ic units
 XCICF ICF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+CIPFW IPF VSS 100f   ; wire estimate
+CICFW ICF VSS 100f   ; wire estimate
 
 * PMOS copy of Ip for the input current
 XMPF1 PIPF IPF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
