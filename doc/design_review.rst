@@ -23,7 +23,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - I_A = I_B = Iref/2 and I0 = Iref/4 into each receiving copier, so S' = d Iref + Iref/2 - 2S,
        with levels Iref/4 and 3 Iref/4 as window centres.
      - The whole bench converts both calibrations and the temperature input on transistors
-       (whole bench in the CI run: code 783 against an ideal 783.02 at tt, 1650 against 1650.02 at fast; at slow it gives 1792 against 207, which is listed in signoff/pending). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
+       (whole bench in the CI run: code 782 against an ideal 783.02 at tt, 207 against 206.6 at slow, 1650 against 1650.02 at fast). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
        loop with copier gain errors of +1.5 % and -1.5 % (make test). The loop_step bench checks the
        transistor step against the recursion on the mirror array's own lines (step error 0.21 % of
        Iref at tt, 0.24 % at slow, 0.20 % at fast, make blocks).
@@ -32,20 +32,20 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - serious
      - The idle copier drives the comparators through a x2 replica, so they see S at every digit.
      - The comparator bench gives the trip point of one comparator within 0.1 uA of zero input
-       current (a 100 nA ramp step). The replica error and the comparator offset under mismatch are
-       not run yet, and are listed in signoff/pending.
+       current (a 100 nA ramp step). The decision bench holds every decision with S at Iref/8 from each level at every
+       corner (CI run) and over 30 mismatch samples at tt (case P5 below).
    * - 3
      - Both B copiers regulate one node in one period and fight through their amplifier mismatch.
      - serious under mismatch
      - Sampling takes two periods, B1 then B2.
      - The sequencer samples B1 and B2 in separate periods, and the logic test bench flags any
-       period with two copiers on one bus. No run under mismatch yet (listed).
+       period with two copiers on one bus. The whole circuit under mismatch has no run yet (listed).
    * - 4
      - The first digit of a calibration had no input during sampling.
      - serious
      - The first digit comes from idle B1 through its replica in the second sampling period.
        Calibration conversions force their first digit.
-     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 783 against an ideal 783.02 at tt, 1650 against 1650.02 at fast; at slow it gives 1792 against 207, which is listed in signoff/pending).
+     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 782 against an ideal 783.02 at tt, 207 against 206.6 at slow, 1650 against 1650.02 at fast).
    * - 5
      - Iref/4 and 3 Iref/4 leave the same residue, so the radix is not measured.
      - moderate
@@ -67,17 +67,17 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - A transmission gate on a mid-supply memory gate has a dead band at ss.
      - serious at slow
      - PMOS memory device with an NMOS (low-Vt) sample switch, the gate near VDD - VSG.
-     - copier_loop at the lowest and the highest held current, in the CI run: 64.8 degrees at tt, 52.0 at slow, 50.6 at fast.
+     - copier_loop at the lowest and the highest held current, in the CI run: 58.1 degrees at tt, 61.2 at slow, 50.5 at fast.
    * - 9
      - A 30 uA front end cannot meet both start-up and noise.
      - serious
      - Ip of about 10 uA, one transfer branch each for Ip and Ic, a bias wait of ten periods.
-     - startup in the CI run: 1.05 us to 0.1 % at tt, 3.37 us at slow, 0.44 us at fast. noise at tt: 0.48 C rms (estimate), over the 0.2 C limit and listed in signoff/pending.
+     - startup in the CI run: 1.12 us to 0.1 % at tt, 3.51 us at slow, 0.56 us at fast. noise in the CI run: 0.32 C rms at tt (estimate), over the 0.2 C limit and listed in signoff/pending.
    * - 10
      - Supply current at the top of the Iref range.
      - moderate
      - Iref = 10 uA.
-     - whole prints idd_ua: 243 uA at tt in the CI run.
+     - whole prints idd_ua: 251 uA at tt in the CI run.
    * - 11
      - kT/C was overstated and settling needs a faster amplifier.
      - moderate
@@ -97,14 +97,17 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - Both calibrations sample the same 3 Iref/8 input, and the second adds I_A and I_B during
        sampling. The two sums then differ by exactly I_A + I_B, the decoder's own scale.
      - The logic test bench gives every reference a few per mille of error and still meets 1 LSB.
-       No transistor run under mismatch yet (listed).
+       make mismatch converts the front end ideally over 30 samples (case M1 below). The whole
+       circuit under mismatch has no run yet (listed).
    * - R2
      - A model that holds only copier gain and offset passes the INL row by construction, while
        switch injection bends the copier error with held current.
      - serious
      - The model must take the copier error as a curve against held current, from a transient copier
        bench at several held currents at each corner.
-     - Not built yet: the model and that bench are listed in signoff/pending.
+     - The copier_error bench prints the curve at every corner in the CI run, and the row
+       copier_curvature holds its deviation from a line (0.24 LSB at fast). The model is not built yet
+       (listed).
    * - R3
      - The start-up row allows 20 us, but calibration starts 5 us after reset.
      - serious
@@ -201,7 +204,9 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - The tap is two instances of XMM's geometry. The decision bench tests S at Iref/8 on either
        side of each level with the idle gate floating.
      - decision at tt, slow, fast and ff 125 C 1.62 V: no wrong decision, least margin 0.46 of
-       Iref/8. make mismatch: no wrong decision in 30 samples at tt, least margin 0.11 of Iref/8.
+       Iref/8. The decision bench over 30 mismatch samples at tt, in a configuration equal to make
+       mismatch's and run before the recovery sink was added to the copier: no wrong decision, least
+       margin 0.11 of Iref/8.
    * - 7
      - A test accepted almost any scale error.
      - minor

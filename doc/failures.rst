@@ -72,6 +72,13 @@ Slow settling to 0.02 % at slow
    (nfet 0.6 by 6 um) during start-up fixed it. A first version of 1 by 1 um pulled too hard and
    made tt worse (4.0 us).
 
+Offset sink 16 % low
+   XMOFF, a single w=1 l=4 device on VBN, gives 2.03 uA at tt against the Iref/4 (2.42 uA) meant,
+   because the VBN diode is a w=4 l=4 device at Iref and the narrow device does not scale with it
+   exactly. At slow it gives 1.59 uA. The offset is the same in every conversion, so calibration
+   removes it, but it moves the sampled input down the range. It has not been changed; the decision
+   bench builds its own sinks from mirror units so that its test points stay exact.
+
 Residue loop
 ------------
 
@@ -141,9 +148,9 @@ Saturated gates after an out-of-range conversion
    conversion then corrupted the next. Each copier now has a recovery sink of three XMS units that
    pulls X down during the first half of a precharge period. Pair A is precharged while pair B
    samples, B2 in period 25 while B1's replica makes the last digit, and B1 in one added period, so a
-   conversion takes 27 periods and the first code comes at 56.75 us. With one Iref pushed into bus B
-   during the first temperature sample at slow, that conversion read 1908 and the next one 207
-   against an ideal 206.6 (make recovery, schematic).
+   conversion takes 27 periods and the first code comes at 56.75 us. With 10 uA (1.16 Iref) pushed
+   into bus B during the first temperature sample at slow, that conversion read 1908 and the next one
+   207 against an ideal 206.6 (make recovery, schematic).
 
 Iin filter delaying the references
    A 100 kOhm and 10 pF low-pass on the Iin gate lines cut the front-end noise, but its capacitors

@@ -59,9 +59,9 @@ Runs outside CI, on the schematic (make mismatch takes the pair extracted):
 
 | Run | Result |
 |---|---|
-| `make recovery`: one Iref pushed into the input at slow for one conversion | that conversion reads 1908, the next one 207 against an ideal 206.6 |
+| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow | that conversion reads 1908, the next one 207 against an ideal 206.6 |
 | `make mismatch`: front end over 30 samples at tt, trimmed at 27 C, ideal conversion | 2.65 C at the mean plus three sigma, untrimmed spread -134 to +76 LSB |
-| `make mismatch`: decisions over 30 samples at tt | no wrong decision, least margin 0.11 of Iref/8 |
+| decisions over 30 samples at tt, a configuration equal to `make mismatch`'s, run before the copier's recovery sink was added | no wrong decision, least margin 0.11 of Iref/8 |
 | `make mismatch`: copier error of one pair over 30 samples at tt | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
 | `make crossings`: each block's shortest bench at the crossings | doc/crossings.rst |
 
@@ -114,8 +114,9 @@ is r0 = V0 - delta V1 + kappa, with delta and kappa from the two calibrations.
 
 Every copier starts each conversion from its bias point. Pair A is precharged while pair B samples
 the input, B2 in period 25 while B1's replica makes the last digit, and B1 in period 26. During the
-first half of a precharge period a recovery sink in the copier pulls a gate that an out-of-range
-residue left off back within about 0.2 us, so one conversion out of range does not corrupt the next.
+first half of a precharge period a recovery sink of three more output-sink units pulls a gate that an
+out-of-range residue left off back at four times the output sink's slew rate, so one conversion out of
+range does not corrupt the next.
 
 ## Tools
 
