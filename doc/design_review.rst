@@ -33,7 +33,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - The idle copier drives the comparators through a x2 replica, so they see S at every digit.
      - The comparator bench gives the trip point of one comparator within 0.1 uA of zero input
        current (a 100 nA ramp step). The decision bench holds every decision with S at Iref/8 from each level at every
-       corner (CI run) and over 30 mismatch samples at tt (case P5 below).
+       corner (CI run). Under mismatch one sample of 30 at tt fails (case P5 below, listed).
    * - 3
      - Both B copiers regulate one node in one period and fight through their amplifier mismatch.
      - serious under mismatch
@@ -204,9 +204,8 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - The tap is two instances of XMM's geometry. The decision bench tests S at Iref/8 on either
        side of each level with the idle gate floating.
      - decision at tt, slow, fast and ff 125 C 1.62 V: no wrong decision, least margin 0.46 of
-       Iref/8. The decision bench over 30 mismatch samples at tt, in a configuration equal to make
-       mismatch's and run before the recovery sink was added to the copier: no wrong decision, least
-       margin 0.11 of Iref/8.
+       Iref/8. make mismatch at tt: sample 14 of 30 makes two wrong decisions (level offsets of
+       -1.47 and -1.22 uA against the 1.2 uA tolerance), so matching is not closed (listed).
    * - 7
      - A test accepted almost any scale error.
      - minor

@@ -159,6 +159,15 @@ Iin filter delaying the references
    The capacitors are now 2 pF (a pole near 0.6 MHz), which gave 1.74, 4.27 and 0.75 us at tt, slow
    and fast.
 
+Decisions under mismatch
+   make mismatch runs the decision bench over 30 fixed-seed samples at tt with S an RSD tolerance
+   (Iref/8) from each level. Sample 14 makes two wrong decisions: the low and high levels sit 1.47 and
+   1.22 uA off against the 1.2 uA tolerance. Over the 30 samples the level offsets spread with a sigma
+   of 0.50 and 0.44 uA, so three sigma exceeds the tolerance. The comparator input pairs, the replica
+   units, J and the replica receiver all contribute, and they have not been separated yet. An earlier
+   run of the same bench, before the recovery sink and the wire estimates were added to the loop,
+   gave no wrong decision and sigmas of 0.39 and 0.34 uA. Not fixed.
+
 Open limits
 -----------
 

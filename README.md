@@ -61,7 +61,7 @@ Runs outside CI, on the schematic (make mismatch takes the pair extracted):
 |---|---|
 | `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow | that conversion reads 1908, the next one 207 against an ideal 206.6 |
 | `make mismatch`: front end over 30 samples at tt, trimmed at 27 C, ideal conversion | 2.65 C at the mean plus three sigma, untrimmed spread -134 to +76 LSB |
-| decisions over 30 samples at tt, a configuration equal to `make mismatch`'s, run before the copier's recovery sink was added | no wrong decision, least margin 0.11 of Iref/8 |
+| `make mismatch`: decisions over 30 samples at tt | 2 wrong decisions in sample 14, none in the other 29; level offsets spread with a sigma near 0.5 uA against the 1.2 uA tolerance (not met, listed) |
 | `make mismatch`: copier error of one pair over 30 samples at tt | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
 | `make crossings`: each block's shortest bench at the crossings | doc/crossings.rst |
 
