@@ -5,7 +5,7 @@ CONFIG := signoff/foytherm.toml
 LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
-.PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch
+.PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop
 
 all: logic
 
@@ -76,6 +76,25 @@ recovery: logic
 	  'minutes = 60' > build/recovery.toml
 	$(SIGNOFF) sim build/recovery.toml recovery --corner slow
 
+# whole circuit under five fixed-seed mismatch samples at typical (about 80 CPU minutes)
+mismatch-loop: logic layout
+	mkdir -p build
+	printf '%s\n' 'name = "loop_mismatch"' 'kind = "models"' 'kit = "sky130"' '[models]' \
+	  'no_liberty = "the whole circuit under mismatch, judged by its rows only"' \
+	  '[[corner]]' 'name = "tt"' 'process = "tt"' 'vdd = 1.8' 'temp = 27' '[library]' \
+	  'cells = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
+	  'schematic = "spice/{cell}.spice"' '[[cell]]' 'name = "ft_pnp_pair"' \
+	  'layout = "build/layout/ft_pnp_pair.mag"' 'parasitics = "c"' '[[cell]]' 'name = "ft_copier"' \
+	  'layout = "build/layout/ft_copier.mag"' 'parasitics = "c"' '[[cell]]' 'name = "ft_mirror"' \
+	  'layout = "build/layout/ft_mirror.mag"' 'parasitics = "c"' '[spice]' 'options = "reltol=1e-4"' \
+	  '[[bench]]' 'name = "whole"' 'command = "python3 benches/whole.py"' \
+	  'cell = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
+	  'minutes = 60' \
+	  '[[spec]]' 'name = "main_mismatch"' 'figure = "whole.conversion_error_c"' 'max = 0.5' 'samples = 5' 'unit = "C"' \
+	  '[[spec]]' 'name = "first_code_mismatch"' 'figure = "whole.first_code_us"' 'max = 60' 'samples = 5' \
+	  'unit = "us"' > build/loop_mismatch.toml
+	$(SIGNOFF) sim build/loop_mismatch.toml whole --corner tt -j 5
+
 # fixed-seed mismatch at typical, 30 samples: the front end trimmed at 27 C and converted ideally
 # (about 5 CPU minutes), the comparator decisions at the RSD tolerance (about 60 CPU minutes) and
 # the copier error of one pair (about 75 CPU minutes)
@@ -84,7 +103,9 @@ mismatch: logic layout
 	printf '%s\n' 'name = "mismatch"' 'include = "signoff/foytherm.limits.toml"' '[library]' \
 	  'cells = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
 	  'schematic = "spice/{cell}.spice"' '[[cell]]' 'name = "ft_pnp_pair"' \
-	  'layout = "build/layout/ft_pnp_pair.mag"' 'parasitics = "c"' '[spice]' 'options = "reltol=1e-4"' \
+	  'layout = "build/layout/ft_pnp_pair.mag"' 'parasitics = "c"' '[[cell]]' 'name = "ft_mirror"' \
+	  'layout = "build/layout/ft_mirror.mag"' 'parasitics = "c"' '[[cell]]' 'name = "ft_copier"' \
+	  'layout = "build/layout/ft_copier.mag"' 'parasitics = "c"' '[spice]' 'options = "reltol=1e-4"' \
 	  '[[bench]]' 'name = "frontend_mismatch"' 'command = "python3 benches/frontend_mismatch.py"' \
 	  'cell = ["ft_pnp_pair", "ft_opamp", "ft_mirror"]' \
 	  '[[bench]]' 'name = "decision"' 'deck = "benches/decision.sp"' \

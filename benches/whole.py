@@ -113,9 +113,9 @@ RRST rstdrive rst 100
 XTOP clk clkout dlo dhi {switches} vdd 0 ft_top
 
 * logic through bridges
-AIN [clkout rst dlo dhi 0 0 0 0 0 0 0] [dclk drst ddlo ddhi dt6 dt5 dt4 dt3 dt2 dt1 dt0] tologic
+AIN [clkout rst dlo dhi 0 0 0 0 0 0 0 0] [dclk drst ddlo ddhi dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] tologic
 .model tologic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p)
-ALOGIC [dclk drst ddlo ddhi dt6 dt5 dt4 dt3 dt2 dt1 dt0] [{digital_switches} {digital_codes} dvalid dready] logic
+ALOGIC [dclk drst ddlo ddhi dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] [{digital_switches} {digital_codes} dvalid dready] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
 AOUT [{digital_switches} {digital_codes} dvalid dready] [{switches} {codes} valid ready] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n)
@@ -166,6 +166,8 @@ def main():
         handle.write(SPICEINIT)
 
     # ideal conversion of the DC currents
+    # ngspice draws a mismatch sample in the order in which it expands the devices. The front end and
+    # the mirror array come first in both decks, so both decks see the same draw.
     currents = dc_currents(run_ngspice("dc.sp", dc_deck(env), workdir))
     ideal = measure.ideal_code(currents)
     print(f"whole: DC currents {', '.join(f'{k} {v * 1e6:.4f} uA' for k, v in sorted(currents.items()))}")

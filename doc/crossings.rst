@@ -37,12 +37,12 @@ print them, and a cell reads "failed" where the run failed.
      - ff_hot_high_passives_high
      - ss_cold_low_passives_low
    * - loops (front end)
-     - ptat_pm_deg 66.75, ctat_pm_deg 81.56
-     - ptat_pm_deg 70.06, ctat_pm_deg 79.23
-     - ptat_pm_deg 70.74, ctat_pm_deg 80
-     - ptat_pm_deg 65.06, ctat_pm_deg 73.59
-     - ptat_pm_deg 81.64, ctat_pm_deg 85.25
-     - ptat_pm_deg 57.12, ctat_pm_deg 73.22
+     - ptat_pm_deg 70.15, ctat_pm_deg 69.31
+     - ptat_pm_deg 71.88, ctat_pm_deg 67.56
+     - ptat_pm_deg 73.74, ctat_pm_deg 69.75
+     - ptat_pm_deg 68.71, ctat_pm_deg 60.64
+     - ptat_pm_deg 79.01, ctat_pm_deg 73.88
+     - ptat_pm_deg 59.97, ctat_pm_deg 58.02
    * - mirror_dc (mirror array)
      - iref_ua 9.333
      - iref_ua 9.73
@@ -51,12 +51,12 @@ print them, and a cell reads "failed" where the run failed.
      - iref_ua 9.745
      - iref_ua 9.333
    * - copier_loop (copier)
-     - pm_deg 60.58
-     - pm_deg 53.24
-     - pm_deg 51.81
-     - pm_deg 63.77
-     - pm_deg 55.3
-     - pm_deg 57.19
+     - pm_deg 60.55
+     - pm_deg 53.14
+     - pm_deg 51.75
+     - pm_deg 63.73
+     - pm_deg 55.2
+     - pm_deg 57.17
    * - decision (replica and comparators)
      - decision_errors 0
      - decision_errors 0

@@ -204,8 +204,9 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - The tap is two instances of XMM's geometry. The decision bench tests S at Iref/8 on either
        side of each level with the idle gate floating.
      - decision at tt, slow, fast and ff 125 C 1.62 V: no wrong decision, least margin 0.46 of
-       Iref/8. make mismatch at tt: sample 14 of 30 makes two wrong decisions (level offsets of
-       -1.47 and -1.22 uA against the 1.2 uA tolerance), so matching is not closed (listed).
+       Iref/8. make mismatch at tt with the copier and mirror array extracted: no wrong decision
+       over 30 samples, but the level offsets spread with a sigma of 0.41 and 0.46 uA, so matching
+       is not closed (listed).
    * - 7
      - A test accepted almost any scale error.
      - minor
@@ -218,9 +219,11 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
        apt-get where they are missing.
      - CI run.
    * - M1
-     - The front end's untrimmed code spreads from -134 to +76 LSB over 30 mismatch samples at tt,
-       and TRIM[6:0] spans only -64 to +63 LSB.
+     - The front end's untrimmed code spread from -134 to +76 LSB over 30 mismatch samples at tt,
+       and TRIM[6:0] spanned only -64 to +63 LSB.
      - serious
-     - None yet. The trim range or the spread must change before the accuracy rows are closed.
-     - make mismatch (front end, ideal conversion): trimmed error 2.65 C at the mean plus three
-       sigma, with 2.99 C in the worst sample, when the trim is not limited.
+     - The PTAT op-amp's loads are 16 by 8 um, the PTAT and CTAT mirrors 4 um long, and TRIM is
+       8 bits (-128 to +127 LSB). The op-amp loads, not its input pair, set most of the offset.
+     - make mismatch (front end with the pair and mirror array extracted, ideal conversion): the
+       trim needed spreads from -71 to +63 LSB (sigma 37 LSB), trimmed error 2.49 C at the mean plus
+       three sigma. With the schematic pair and mirror: -85 to +49 LSB, 1.93 C.

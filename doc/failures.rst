@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that was made. Figures name
-the bench and corner that showed them, and all of them come from the schematic.
+the bench and corner that showed them, and they come from the schematic unless an entry names
+an extracted layout.
 
 Mirror array
 ------------
@@ -78,6 +79,27 @@ Offset sink 16 % low
    exactly. At slow it gives 1.59 uA. The offset is the same in every conversion, so calibration
    removes it, but it moves the sampled input down the range. It has not been changed; the decision
    bench builds its own sinks from mirror units so that its test points stay exact.
+
+Untrimmed spread under mismatch
+   make mismatch spread the untrimmed code over -134 to +76 LSB and gave a trimmed error of 2.65 C
+   at the mean plus three sigma. A sensitivity run (1 mV in each group's gates, scaled by the kit's
+   threshold sigma) put the code's sigma at 47 LSB, against 42 LSB over the 30 samples. The PTAT
+   op-amp gave 31 LSB, mostly its 8 by 4 um low-Vt loads (an input offset near 1.4 mV), and the PTAT
+   mirror 22 LSB. The loads are now 16 by 8 um, the PTAT and CTAT mirrors are 4 um long and the CTAT
+   degeneration resistors 0.69 um wide, which gave 34 LSB and 1.83 C on the schematic mirror. The
+   spread still exceeds the 7-bit trim, so TRIM is now 8 bits (-128 to +127 LSB).
+
+Phase margin lost to the longer mirrors
+   The 4 um PTAT mirror put 47.4 degrees at tt and 42.2 at fast on the PTAT loop. A longer nulling
+   resistor (rz_l 80) gave 70.0 and 64.0 degrees, while rz_l 100 slowed settle_fine to 6.1 us at slow.
+   A 16 by 8 um second-stage device, to match the new loads, cut the PTAT margin to 29.6 degrees at
+   fast and was left at 8 by 4 um. The cascodes of the longer mirror sat near triode until the lower
+   cascode resistor went from l=80 to l=120.
+
+Larger reference units failing start-up at slow
+   Every low-Vt unit of the mirror array at 8 by 8 um gave 1.72 C in place of 1.83 C, but IOFF then
+   drifted by about 0.3 % over a millisecond after the 10 us ramp at slow, so the startup bench read
+   990 us. The cause was not found, and the units stay 4 by 4 um.
 
 Residue loop
 ------------
@@ -161,12 +183,45 @@ Iin filter delaying the references
 
 Decisions under mismatch
    make mismatch runs the decision bench over 30 fixed-seed samples at tt with S an RSD tolerance
-   (Iref/8) from each level. Sample 14 makes two wrong decisions: the low and high levels sit 1.47 and
-   1.22 uA off against the 1.2 uA tolerance. Over the 30 samples the level offsets spread with a sigma
-   of 0.50 and 0.44 uA, so three sigma exceeds the tolerance. The comparator input pairs, the replica
-   units, J and the replica receiver all contribute, and they have not been separated yet. An earlier
-   run of the same bench, before the recovery sink and the wire estimates were added to the loop,
-   gave no wrong decision and sigmas of 0.39 and 0.34 uA. Not fixed.
+   (Iref/8) from each level. Sample 14 made two wrong decisions: the low and high levels sat 1.47 and
+   1.22 uA off against the 1.2 uA tolerance, and over the 30 samples the level offsets spread with a
+   sigma of 0.50 and 0.44 uA. A sensitivity run on sample 14's netlist (one threshold sigma in one
+   device's gate at a time, schematic, tt) separated the contributors to the low and high level, per
+   sigma: the copier's memory device against its two replica units 364 and 300 nA, the replica
+   receiver 180 and 151 nA, J with the VBN diode 134 and 140 nA, the VBN feeders 120 and 125 nA, the
+   level units 79 and 71 nA. Their root sum of squares, 452 and 399 nA, agrees with the samples. The
+   comparator adds only 30 to 40 nA (ten instances under mismatch gave a sigma of 32 nA), so resizing
+   it cannot help, and it was not changed. A replica at w=10 l=2, J and its diode at 8 by 8 um and a
+   receiver at 24 by 4 um cut the sigma to 246 and 229 nA over 11 samples, but moved the mean level
+   offset by about -0.5 uA. The cause is the idle copier's drain, which falls from 0.76 V to about
+   0.2 V and kicks the held gate through the memory device's gate-drain capacitance (-1.2 mV now,
+   -4 mV at twice the width), and the lowest held gate at slow fell from 0.28 to 0.18 V. Holding the
+   idle drain near the bus voltage must come before the larger replica. make mismatch simulated the
+   copier from its schematic, whose idle-drain kick gives -190 nA of level offset against +2 and
+   +15 nA extracted. With the copier and the mirror array extracted there, no decision was wrong
+   over 30 samples, but the level offsets still spread with a sigma of 0.41 and 0.46 uA about means
+   of -0.20 and -0.25 uA. Not fixed.
+
+Layout
+------
+
+Wire estimates in the drawn mirror array
+   LVS of the mirror array refused the schematic's wire-estimate capacitors as ideal elements that
+   cannot be drawn. They were removed from ft_mirror, since the extracted netlist now carries the
+   wiring. Extraction gives 409 fF on REFP against the 200 fF estimate and 190 and 149 fF on the
+   filtered lines IPF and ICF against 100 fF, while VNC carries 55 fF against 200 fF.
+
+Metal and well rules in the mirror array
+   Magic's full DRC found notches between 0.4 um metal3 tracks and their 0.52 um via pads (met3.2),
+   and one n-well over the whole PMOS band broke nwell.4. The tracks are now as wide as the pads, and
+   each PMOS block has its own well. Port labels that fell on via3 were moved by running each port
+   track 1 um past its last pin.
+
+Decision margin lost to the drawn levels
+   With the mirror array extracted, the least decision margin at tt fell from 994 to 942 nA at
+   1.8 V and from 651 to 595 nA at 1.62 V, and the low level moved by 55 nA. The cascode source lines
+   LVLLOM and LVLHIM carry about 200 fF each and couple by 58 fF. A 1.5 um track pitch gave back
+   25 nA at 28 % more area and was not kept. Every decision is still right.
 
 Open limits
 -----------

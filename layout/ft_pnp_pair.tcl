@@ -3,6 +3,10 @@
 # The E1 unit sits in the centre of the 3x3 array. The pitch keeps the bases
 # 1.27 um apart (nwell.2a) and makes the collector rings of neighbours abut.
 set cell ft_pnp_pair
+
+# drawing procs
+source [file join [file dirname [file normalize [info script]]] common draw.tcl]
+
 set unit sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 set size 6.7
 set pitch 6.44
@@ -104,12 +108,7 @@ port E8 make 2
 port VSS make 3
 
 # check with the full rule deck
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-puts "$cell: [drc list count total] Magic DRC errors in drc(full)"
+check_drc $cell
 
 # save the top cell alone, never the kit's unit
 save $cell

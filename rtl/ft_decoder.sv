@@ -10,7 +10,7 @@ module ft_decoder (
     input  logic              digit_hi,
     input  logic              digit_cal_a,
     input  logic              digit_cal_b,
-    input  logic signed [6:0] trim,
+    input  logic signed [7:0] trim,
     output logic [10:0]       code,
     output logic              valid,
     output logic              ready

@@ -6,7 +6,7 @@ module ft_logic (
     input  logic        RST_N,
     input  logic        D_LO,
     input  logic        D_HI,
-    input  logic [6:0]  TRIM,
+    input  logic [7:0]  TRIM,
     output logic [26:0] SW,
     output logic [10:0] CODE,
     output logic        VALID,

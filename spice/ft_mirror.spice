@@ -15,8 +15,6 @@ XMICD2 IC IC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 XMICD3 IC IC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMICD4 IC IC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMICD5 IC IC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CIP IP VSS 100f   ; wire estimate
-CIC IC VSS 100f   ; wire estimate
 
 * Iref = Ic + 3/8 Ip into the reference diode
 * Cascode the feeders so that their drains do not follow VDD; the bias branch below
@@ -38,7 +36,6 @@ XMRD6 REFP REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8
 XMRD7 REFP REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRD8 REFP REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRFC REFP VNC REFF VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; cascode at 10 uA, 0.15 V overdrive
-CREFP REFP VSS 200f   ; wire estimate
 
 * filter the Iin gate lines
 * Only the units that make Iin sit on the filtered lines. The diodes, the reference feeders and the
@@ -49,8 +46,6 @@ XRIPF IP IPF VSS sky130_fd_pr__res_high_po_0p35 l=100   ; 100 kOhm, a pole well 
 XCIPF IPF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32   ; 2 pF, larger ones starve the references at start-up
 XRICF IC ICF VSS sky130_fd_pr__res_high_po_0p35 l=100   ; the same pole for the Ic units
 XCICF ICF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-CIPFW IPF VSS 100f   ; wire estimate
-CICFW ICF VSS 100f   ; wire estimate
 
 * PMOS copy of Ip for the input current
 XMPF1 PIPF IPF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -70,7 +65,6 @@ XMPD6 PIP PIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.5
 XMPD7 PIP PIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD8 PIP PIP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPFC PIP VNC PIPF VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; cascode at 10 uA
-CPIP PIP VSS 100f   ; wire estimate
 
 * bias lines
 * VNC comes from an uncascoded copy of Ip, because the Iref feeders need it to start.
@@ -90,8 +84,6 @@ XMBC VNC REFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.5
 XMBCD VNC VNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; weak diode: cascodes leave 0.45 V across the units
 XMBP VPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBPD VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 0.45 V across the PMOS units, outputs reach VDD - 0.6 V
-CVBN VBN VSS 200f   ; wire estimate
-CVNC VNC VSS 200f   ; wire estimate
 
 * reference halves
 XMA1 IAM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; I_A = Iref/2 in four matched units

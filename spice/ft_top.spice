@@ -4,6 +4,8 @@
 + IA_A IA_B IA_D IB_A IB_B IB_D I0_A I0_B I0_D IIN IIN_D ICAL_ON ICAL_D IOFF_ON IOFF_D VDD VSS
 
 * front end and mirror array
+* Keep these two first. ngspice draws mismatch in the order of expansion, and the whole bench's DC
+* deck, which has only these two, must see the same draw.
 XFE IP IC VDD VSS ft_frontend
 XMIR IP IC IA IB I0 IINP IINN ICAL IOFF CMPLO CMPHI VBN VNC VDD VSS ft_mirror
 

@@ -14,9 +14,9 @@ Rhi hi_source d_hi 1k
 Rtrim trim_low 0 1k
 
 * Logic in Icarus
-Ain [clk rst_n d_lo d_hi trim_low trim_low trim_low trim_low trim_low trim_low trim_low]
-+ [dclk drst_n dd_lo dd_hi dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] bridge_in
-Alogic [dclk drst_n dd_lo dd_hi dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
+Ain [clk rst_n d_lo d_hi trim_low trim_low trim_low trim_low trim_low trim_low trim_low trim_low]
++ [dclk drst_n dd_lo dd_hi dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] bridge_in
+Alogic [dclk drst_n dd_lo dd_hi dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
 + [rec_a rec_b mem_a1 mem_a2 mem_b1 mem_b2 send_a1 send_a2 send_b1 send_b2 rpa rpb
 +  ia_a ia_b ia_d ib_a ib_b ib_d i0_a i0_b i0_d iin iin_d ical_on ical_d ioff_on ioff_d
 +  code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid ready] ft_logic_model

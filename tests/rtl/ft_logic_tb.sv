@@ -18,7 +18,7 @@ module ft_logic_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        d_lo = 1'b0, d_hi = 1'b0;
-    logic [6:0]  trim = '0;
+    logic [7:0]  trim = '0;
     logic [26:0] sw;
     logic [10:0] code;
     logic        valid, ready;
@@ -77,8 +77,8 @@ module ft_logic_tb;
 
     function automatic int trim_for(int index);
         if (index < CODES_PER_RUN)
-            return (index * 37) % 128 - 64;
-        return (index % 2 == 0) ? -64 : 63;
+            return (index * 37) % 256 - 128;
+        return (index % 2 == 0) ? -128 : 127;
     endfunction
 
     // The calibration input's own error shifts every code alike, and the one-point trim
@@ -218,7 +218,7 @@ module ft_logic_tb;
                                  seen, run_d[seen], $signed(trim), code, expected);
                 end
                 seen++;
-                trim = 7'(trim_for(seen));
+                trim = 8'(trim_for(seen));
                 if (seen % 50 == 0)
                     $display("run %0d: %0d codes, worst error %0d LSB", run + 1, seen, worst);
             end
@@ -238,7 +238,7 @@ module ft_logic_tb;
             iin_was_on      = 1'b0;
             valid_was_high  = 1'b0;
             first_code_seen = 1'b0;
-            trim            = 7'(trim_for(0));
+            trim            = 8'(trim_for(0));
             rst_n           = 1'b0;
             if (run == 0)
                 #10000.0;

@@ -10,7 +10,7 @@ module reset_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        d_lo = 1'b0, d_hi = 1'b0;
-    logic [6:0]  trim = 7'd5;
+    logic [7:0]  trim = 8'd5;
     logic [15:0] pattern = 16'hACE1;
     logic [26:0] sw;
     logic [10:0] code;

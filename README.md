@@ -55,21 +55,23 @@ weights the .noise spectra of the front end, the mirror array and the copiers by
 simulated sampling transfer, counts the two input samples of a conversion as correlated, and adds
 quantization.
 
-Runs outside CI, on the schematic (make mismatch takes the pair extracted):
+Runs outside CI. Each names the cells that it takes extracted, and the rest is schematic:
 
 | Run | Result |
 |---|---|
-| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow | that conversion reads 1908, the next one 207 against an ideal 206.6 |
-| `make mismatch`: front end over 30 samples at tt, trimmed at 27 C, ideal conversion | 2.65 C at the mean plus three sigma, untrimmed spread -134 to +76 LSB |
-| `make mismatch`: decisions over 30 samples at tt | 2 wrong decisions in sample 14, none in the other 29; level offsets spread with a sigma near 0.5 uA against the 1.2 uA tolerance (not met, listed) |
-| `make mismatch`: copier error of one pair over 30 samples at tt | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
+| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic | that conversion reads 1908, the next one 207 against an ideal 206.6 |
+| `make mismatch`: front end over 30 samples at tt, pair and mirror array extracted, trimmed at 27 C, ideal conversion | 2.49 C at the mean plus three sigma, trim needed -71 to +63 LSB |
+| `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
+| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
+| `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
 | `make crossings`: each block's shortest bench at the crossings | doc/crossings.rst |
 
-One whole-circuit run (57 us, 567 devices and the logic) took 15.1 CPU minutes, measured with `time`
-on `signoff sim signoff/foytherm.toml whole --corner tt`, which runs it twice (30.2 CPU minutes on an
-otherwise idle machine, 33.7 while every core was busy). That is just over the 15 minutes aimed at,
-and is listed in signoff/pending. The whole `.ci/run` took 24.3 minutes on 8 cores and 152.7 CPU minutes, measured with
-`time`.
+One whole-circuit run (57 us, about 600 devices and the logic) took 15.1 CPU minutes on an otherwise
+idle machine before the mirror array was extracted, measured with `time` on `signoff sim
+signoff/foytherm.toml whole --corner tt`, which runs it twice. With the mirror array extracted, the
+five runs of `make mismatch-loop` took 20.1 CPU minutes each while six to eight cores were busy,
+against 19.2 under the same load before. That is over the 15 minutes aimed at, and is listed in
+signoff/pending.
 
 ## Layout
 
@@ -81,10 +83,14 @@ which checks DRC in KLayout and Magic, LVS with netgen, and one row on the extra
 |---|---|---|---|
 | ft_pnp_pair | 383 um2 | delta-VBE at equal currents, scaled to 27 C: 54.8 mV at tt | doc/ft_pnp_pair.png |
 | ft_copier | 6,164 um2 | held-current error of one copy: -10.2 nA at tt | doc/ft_copier.png |
+| ft_mirror | 35,565 um2 | Iin/Iref against its unit-count value: -0.65 % at tt, -1.42 % at slow, -0.59 % at fast | doc/ft_mirror.png |
 
 The pair is a 3x3 common centroid with the single unit in the centre. In the copier the memory device
 sits between the two units of its x2 replica, and the hold capacitor and the memory gate are kept away
-from the switch drive lines. The mirror array is not drawn yet.
+from the switch drive lines. The mirror array places each unit as its own device in four
+common-centroid arrays (the REFP units, the PIP units, the units on IP and IPF, and those on IC and
+ICF), each row with a dummy at both ends. Its schematic carries no wire estimates, because the
+extraction now gives the wiring and LVS refuses ideal capacitors.
 
 ## Ports
 
@@ -93,7 +99,7 @@ from the switch drive lines. The mirror array is not drawn yet.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | input | 2 MHz, 50 % duty |
 | RST_N | input | system reset, released after the supply is up |
-| TRIM[6:0] | input | one-point trim, a signed number of LSB added to every code |
+| TRIM[7:0] | input | one-point trim, a signed number of LSB (-128 to +127) added to every code |
 | CODE[10:0] | output | calibrated temperature code |
 | VALID | output | high for one CLK period when CODE is new |
 | READY | output | high once the power-up calibration is done |
