@@ -23,7 +23,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - I_A = I_B = Iref/2 and I0 = Iref/4 into each receiving copier, so S' = d Iref + Iref/2 - 2S,
        with levels Iref/4 and 3 Iref/4 as window centres.
      - The whole bench converts both calibrations and the temperature input on transistors
-       (whole bench in the CI run: code 782 against an ideal 783.02 at tt, 207 against 206.6 at slow, 1650 against 1650.02 at fast). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
+       (whole bench in the CI run: code 780 against an ideal 781.38 at tt, 205 against 204.82 at slow, 1648 against 1648.00 at fast). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
        loop with copier gain errors of +1.5 % and -1.5 % (make test). The loop_step bench checks the
        transistor step against the recursion on the mirror array's own lines (step error 0.21 % of
        Iref at tt, 0.24 % at slow, 0.20 % at fast, make blocks).
@@ -45,7 +45,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - serious
      - The first digit comes from idle B1 through its replica in the second sampling period.
        Calibration conversions force their first digit.
-     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 782 against an ideal 783.02 at tt, 207 against 206.6 at slow, 1650 against 1650.02 at fast).
+     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 780 against an ideal 781.38 at tt, 205 against 204.82 at slow, 1648 against 1648.00 at fast).
    * - 5
      - Iref/4 and 3 Iref/4 leave the same residue, so the radix is not measured.
      - moderate
@@ -67,17 +67,17 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - A transmission gate on a mid-supply memory gate has a dead band at ss.
      - serious at slow
      - PMOS memory device with an NMOS (low-Vt) sample switch, the gate near VDD - VSG.
-     - copier_loop at the lowest and the highest held current, in the CI run: 58.1 degrees at tt, 61.2 at slow, 50.5 at fast.
+     - copier_loop at the lowest and the highest held current, in the CI run: 58.1 degrees at tt, 61.3 at slow, 50.7 at fast.
    * - 9
      - A 30 uA front end cannot meet both start-up and noise.
      - serious
      - Ip of about 10 uA, one transfer branch each for Ip and Ic, a bias wait of ten periods.
-     - startup in the CI run: 1.12 us to 0.1 % at tt, 3.51 us at slow, 0.56 us at fast. noise in the CI run: 0.32 C rms at tt (estimate), over the 0.2 C limit and listed in signoff/pending.
+     - startup in the CI run: 1.43 us to 0.1 % at tt, 3.85 us at slow, 0.62 us at fast. noise in the CI run: 0.30 C rms at tt (estimate), over the 0.2 C limit and listed in signoff/pending.
    * - 10
      - Supply current at the top of the Iref range.
      - moderate
      - Iref = 10 uA.
-     - whole prints idd_ua: 251 uA at tt in the CI run.
+     - whole prints idd_ua: 250 uA at tt in the CI run.
    * - 11
      - kT/C was overstated and settling needs a faster amplifier.
      - moderate
@@ -139,7 +139,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - serious
      - XSP 6 um wide and the replica receiver 12 um, so the switch saturates at 38 uA at that
        corner (DC sweep) against 21.5 uA for a full-range replica.
-     - whole at slow in the CI run: code 207 against an ideal 206.6 (0.048 C). The rows decisions and
+     - whole at slow in the CI run: code 205 against an ideal 204.82 (0.022 C). The rows decisions and
        decisions_low_supply (decision bench, every corner and 1.62 V) hold at zero wrong decisions.
    * - S2
      - first_code took the first VALID, so counters alone set it (55.75 us at slow with a code 175 C
@@ -153,14 +153,14 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - moderate
      - Both benches load the front end with ft_mirror and copier-like buses. The settle figures
        judge Ip, Ic, I_A + I_B, ICAL, IOFF, J and the lines REFB, VNC, REFP, VBN and VPC.
-     - startup: 0.02 % within 1.74, 4.27 and 0.75 us at tt, slow and fast. loops: 67.3, 75.4 and
-       60.9 degrees (PTAT), 75.3, 90.0 and 67.4 degrees (CTAT).
+     - startup in the CI run: 0.02 % within 1.91, 4.32 and 0.83 us at tt, slow and fast. loops: 70.0,
+       78.8 and 64.0 degrees (PTAT), 63.0, 78.9 and 56.4 degrees (CTAT).
    * - S4
      - copier_loop ran on ideal bias lines with 20 pF, regular PMOS sources and stale level loads.
      - moderate
      - copier_loop and copier_noise run on the front end, ft_mirror's own lines and level loads,
        and both comparators.
-     - copier_loop in the CI run, on the extracted copiers: 58.1, 61.2 and 50.5 degrees at tt, slow
+     - copier_loop in the CI run, on the extracted copiers: 58.1, 61.3 and 50.7 degrees at tt, slow
        and fast. make blocks prints the headroom at the top
        held current: 0.150 V on XMS and 0.086 V on XMB at slow.
    * - S5
@@ -168,15 +168,15 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - moderate
      - Every matched unit in ft_mirror is its own instance.
      - spice/ft_mirror.spice has no m=. make mismatch uses it: the copier error of one pair keeps
-       its curvature between 0.04 and 0.09 LSB over 30 samples at tt. The whole circuit under
-       mismatch has no run yet.
+       its curvature between 0.04 and 0.09 LSB over 30 samples at tt. make mismatch-loop: the whole
+       circuit over 5 samples at tt converts within 0.04 to 0.20 C of each sample's ideal code.
    * - S6, P4
      - Noise integrated to a 10 MHz brick wall, ICAL counted per conversion, the two samples
        counted as independent, noiseless bias lines.
      - moderate
      - The noise bench weights by the copier's simulated sampling transfer, correlates the two
        samples one period apart, keeps ICAL as a frozen error and takes every line from ft_mirror.
-     - noise: 0.32 C rms at tt with the extracted copier, not met (doc/failures.rst has the
+     - noise in the CI run: 0.30 C rms at tt with the extracted copiers and mirror array, not met (doc/failures.rst has the
        attempts, signoff/pending the row).
    * - P1
      - A bypassed filter on the reference lines cannot settle before calibration.

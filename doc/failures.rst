@@ -255,3 +255,12 @@ Noise of 0.19 C rms with a start-up failure (attempt 3 of 3, not kept)
    circuit at slow read 197 against an ideal 206.6 (1.16 C), which was not traced. The change was not
    kept. A next attempt must leave the reference lines unfiltered at start-up, for example by a
    filter whose capacitor is precharged from its own copy of the line rather than bypassed.
+
+Whole-circuit run time (attempts 1 and 2)
+   One whole-circuit run must take under 15 CPU minutes, so that the signoff run stays under 160.
+   The first attempt cut the switch driver to an inverter and a NOR gate per control (43 to about 16
+   minutes, see above). The second ended the simulated time 0.25 us after the first code, averaged
+   the supply current over that conversion, saved only the nodes that the bench reads and solved with
+   KLU, which gave 15.1 CPU minutes on an idle machine. The extracted mirror array adds its 33 dummy
+   units and about 240 capacitors, and a run under the same load rose from 19.2 to 20.1 CPU minutes
+   (make mismatch-loop), which puts an idle run near 15.9. Not met.

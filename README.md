@@ -28,23 +28,23 @@ decoder are synthesisable SystemVerilog, which runs in ngspice through d_cosim a
 
 Each figure comes from a simulation on transistors in this repository, in the
 `signoff run signoff/foytherm.toml` that `.ci/run` makes ("CI run"), unless the row says otherwise.
-The 1:8 pair and the four copiers are simulated from their extracted layouts (capacitance only), and
-the rest of the circuit from its schematic.
+The 1:8 pair, the four copiers and the mirror array are simulated from their extracted layouts
+(capacitance only), and the rest of the circuit from its schematic.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | First correct code after a 10 us ramp (within 0.5 C of the ideal converter) | 60 us | 56.75 us at tt, slow and fast | CI run, whole |
-| Supply current, tt, 1.8 V | 350 uA | 251 uA | CI run, whole |
-| Untrimmed reading at 27 C, tt | 3.0 C | code 782, 26.88 C (0.12 C) | CI run, whole |
-| Calibrated code against an ideal converter | 0.5 C | 0.12 C at tt, 0.048 C at slow, 0.002 C at fast | CI run, whole |
-| PTAT loop phase margin | 50 deg | 67.3 tt, 75.4 slow, 60.9 fast | CI run, loops |
-| CTAT loop phase margin | 50 deg | 75.3 tt, 90.0 slow, 67.4 fast | CI run, loops |
-| Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.2 slow, 50.5 fast | CI run, copier_loop |
-| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.12 tt, 3.51 slow, 0.56 fast | CI run, startup |
-| Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | 1.74 tt, 4.27 slow, 0.74 fast | CI run, startup |
+| Supply current, tt, 1.8 V | 350 uA | 250 uA | CI run, whole |
+| Untrimmed reading at 27 C, tt | 3.0 C | code 780, 26.84 C (0.16 C) | CI run, whole |
+| Calibrated code against an ideal converter | 0.5 C | 0.16 C at tt (780 against 781.38), 0.022 C at slow (205 against 204.82), 0.0 C at fast (1648) | CI run, whole |
+| PTAT loop phase margin | 50 deg | 70.0 tt, 78.8 slow, 64.0 fast | CI run, loops |
+| CTAT loop phase margin | 50 deg | 63.0 tt, 78.9 slow, 56.4 fast | CI run, loops |
+| Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.3 slow, 50.7 fast | CI run, copier_loop |
+| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.43 tt, 3.85 slow, 0.62 fast | CI run, startup |
+| Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | 1.91 tt, 4.32 slow, 0.83 fast | CI run, startup |
 | Wrong decisions with S at Iref/8 from each level (project row) | 0 | 0 at every corner, and at 1.62 V on every corner | CI run, decision |
-| Copier error curvature over the held range (project row) | 0.5 LSB | 0.07 tt, 0.12 slow, 0.24 fast | CI run, copier_error |
-| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.32 tt, 0.31 slow, 0.33 fast (process corners at 27 C), not met | CI run, noise |
+| Copier error curvature over the held range (project row) | 0.5 LSB | 0.07 tt, 0.06 slow, 0.26 fast | CI run, copier_error |
+| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.30 tt, 0.30 slow, 0.30 fast (process corners at 27 C), not met | CI run, noise |
 | Temperature error, supply shift, INL, model agreement | see the specification | not measured, the model is not built | |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
 
@@ -71,7 +71,9 @@ idle machine before the mirror array was extracted, measured with `time` on `sig
 signoff/foytherm.toml whole --corner tt`, which runs it twice. With the mirror array extracted, the
 five runs of `make mismatch-loop` took 20.1 CPU minutes each while six to eight cores were busy,
 against 19.2 under the same load before. That is over the 15 minutes aimed at, and is listed in
-signoff/pending.
+signoff/pending. The whole `.ci/run` of 9a893e7 took 31.7 minutes on 8 cores and 206.7 CPU
+minutes (user and system), measured with `time`, against the 30 minutes and 160 CPU minutes aimed at.
+Its six whole-circuit runs took about 22 minutes each while every core was busy.
 
 ## Layout
 
@@ -83,7 +85,7 @@ which checks DRC in KLayout and Magic, LVS with netgen, and one row on the extra
 |---|---|---|---|
 | ft_pnp_pair | 383 um2 | delta-VBE at equal currents, scaled to 27 C: 54.8 mV at tt | doc/ft_pnp_pair.png |
 | ft_copier | 6,164 um2 | held-current error of one copy: -10.2 nA at tt | doc/ft_copier.png |
-| ft_mirror | 35,565 um2 | Iin/Iref against its unit-count value: -0.65 % at tt, -1.42 % at slow, -0.59 % at fast | doc/ft_mirror.png |
+| ft_mirror | 35,565 um2 | Iin/Iref against its unit-count value: -0.65 % at tt, -1.43 % at slow, -0.59 % at fast | doc/ft_mirror.png |
 
 The pair is a 3x3 common centroid with the single unit in the centre. In the copier the memory device
 sits between the two units of its x2 replica, and the hold capacitor and the memory gate are kept away
