@@ -42,11 +42,13 @@ clean:
 CORNER ?= tt
 BLOCK_BENCHES := comparator mirror_dc frontend_noise loop_step
 
-blocks: logic
+blocks: logic layout
 	mkdir -p build
 	printf '%s\n' 'include = "signoff/foytherm.limits.toml"' '[library]' \
 	  'cells = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
 	  'schematic = "spice/{cell}.spice"' > build/blocks.toml
+	for cell in ft_pnp_pair ft_mirror ft_copier; do printf '%s\n' '[[cell]]' "name = \"$$cell\"" \
+	  "layout = \"build/layout/$$cell.mag\"" 'parasitics = "c"' >> build/blocks.toml; done
 	for bench in $(BLOCK_BENCHES); do \
 	  printf '%s\n' '[[bench]]' "name = \"$$bench\"" "deck = \"benches/$$bench.sp\"" >> build/blocks.toml; done
 	sed 's/^let headroom = 0$$/let headroom = 1/' benches/copier_loop.sp > build/copier_headroom.sp
@@ -62,7 +64,7 @@ layout:
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$$script < /dev/null) || exit 1; done
 
 # each block's shortest bench at the crossings, table in doc/crossings.rst
-crossings: logic
+crossings: logic layout
 	python3 scripts/crossings.py
 
 # recovery from an out-of-range conversion, the whole circuit at slow (about 30 CPU minutes)

@@ -3,6 +3,7 @@
 .include spice/ft_frontend.spice
 .include spice/ft_opamp.spice
 .include spice/ft_pnp_pair.spice
+.include spice/ft_copier.spice
 
 * supply, 10 us ramp
 VS S 0 pwl(0 0 10u {vdd})
@@ -14,14 +15,49 @@ VP IP MP 0
 VC IC MC 0
 XMIR MP MC IA IB I0 IINP IINN ICAL IOFF LVLLO LVLHI VBN VNC VDD 0 ft_mirror
 
-* hold the copier buses near 0.8 V and the level lines near 0.9 V
-VIA IA 0 0.8
-VIB IB 0 0.8
-VI0 I0 0 0.8
-VCAL ICAL 0 0.8
-VOFF IOFF 0 0.8
-VINP IINP 0 0.8
-VINN IINN 0 0.8
+* steer each output into a receiving copier, as in ft_loop
+* The input halves share one bus, because the loop takes Iin as their difference. The meters sit
+* ahead of the switches, so each output is read on its own.
+VIA IA IAS 0
+VIB IB IBS 0
+VI0 I0 I0S 0
+VCAL ICAL ICALS 0
+VOFF IOFF IOFFS 0
+VINP IINP IINPS 0
+VINN IINN IINNS 0
+XSIA IAS VDD BUSA VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the loop's steering switch
+XSIB IBS VDD BUSB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSI0 I0S VDD BUS0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSCAL ICALS VDD BUSCAL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSOFF IOFFS VDD BUSOFF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSINP IINPS VDD BUSIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSINN IINNS VDD BUSIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* receive every bus in a copier biased by the array's own VBN and VNC
+XRA BUSA BUSA REPA VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XRB BUSB BUSB REPB VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XR0 BUS0 BUS0 REP0 VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XRCAL BUSCAL BUSCAL REPCAL VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XROFF BUSOFF BUSOFF REPOFF VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XRIN BUSIN BUSIN REPIN VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+RREPA REPA 0 1meg
+RREPB REPB 0 1meg
+RREP0 REP0 0 1meg
+RREPCAL REPCAL 0 1meg
+RREPOFF REPOFF 0 1meg
+RREPIN REPIN 0 1meg
+VSS VSS 0 0
+
+* load each bus as in ft_loop
+CBUSA BUSA 0 1.06p
+CBUSB BUSB 0 1.06p
+CBUS0 BUS0 0 1.06p
+CBUSCAL BUSCAL 0 1.06p
+CBUSOFF BUSOFF 0 1.06p
+CBUSIN BUSIN 0 1.06p
+
+* Hold the level lines at the comparators' trip point near 0.9 V, where the decision reads them. Their
+* real loads are in the decision bench.
 VLL LVLLO 0 0.9
 VLH LVLHI 0 0.9
 

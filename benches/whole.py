@@ -123,6 +123,11 @@ AOUT [{digital_switches} {digital_codes} dvalid dready] [{switches} {codes} vali
 * Solve with KLU, which gave the same code in a fifth less time.
 .options klu
 
+* Relax reltol from the configuration's 1e-4 to 3e-4. At tt, slow and fast this gave the same digits
+* of every conversion and the supply current within 0.02 %, in about 27 % less time. At 1e-3 the last
+* digits of a calibration changed.
+.options reltol=3e-4
+
 .control
 set num_threads=1
 save {saved}

@@ -86,8 +86,9 @@ Untrimmed spread under mismatch
    threshold sigma) put the code's sigma at 47 LSB, against 42 LSB over the 30 samples. The PTAT
    op-amp gave 31 LSB, mostly its 8 by 4 um low-Vt loads (an input offset near 1.4 mV), and the PTAT
    mirror 22 LSB. The loads are now 16 by 8 um, the PTAT and CTAT mirrors are 4 um long and the CTAT
-   degeneration resistors 0.69 um wide, which gave 34 LSB and 1.83 C on the schematic mirror. The
-   spread still exceeds the 7-bit trim, so TRIM is now 8 bits (-128 to +127 LSB).
+   degeneration resistors 0.69 um wide, which gave 34 LSB and 1.83 C on the schematic mirror. With
+   the pair and the mirror array extracted, make mismatch gives 2.49 C, and the trim needed spans
+   -71 to +63 LSB. The spread still exceeds the 7-bit trim, so TRIM is now 8 bits (-128 to +127 LSB).
 
 Phase margin lost to the longer mirrors
    The 4 um PTAT mirror put 47.4 degrees at tt and 42.2 at fast on the PTAT loop. A longer nulling
@@ -256,11 +257,17 @@ Noise of 0.19 C rms with a start-up failure (attempt 3 of 3, not kept)
    kept. A next attempt must leave the reference lines unfiltered at start-up, for example by a
    filter whose capacitor is precharged from its own copy of the line rather than bypassed.
 
-Whole-circuit run time (attempts 1 and 2)
+Whole-circuit run time (attempts 1 to 3)
    One whole-circuit run must take under 15 CPU minutes, so that the signoff run stays under 160.
    The first attempt cut the switch driver to an inverter and a NOR gate per control (43 to about 16
    minutes, see above). The second ended the simulated time 0.25 us after the first code, averaged
    the supply current over that conversion, saved only the nodes that the bench reads and solved with
    KLU, which gave 15.1 CPU minutes on an idle machine. The extracted mirror array adds its 33 dummy
    units and about 240 capacitors, and a run under the same load rose from 19.2 to 20.1 CPU minutes
-   (make mismatch-loop), which puts an idle run near 15.9. Not met.
+   (make mismatch-loop), which puts an idle run near 15.9. The third attempt relaxed reltol from the
+   configuration's 1e-4 to 3e-4 in the whole bench's own deck. The same decks, run with ngspice
+   while every core was busy, gave the same digits in every conversion at tt, slow and fast and the
+   supply current within 0.02 %, and took 12.3, 16.6 and 16.2 CPU minutes against 17.2, 21.8 and
+   22.3. At 1e-3 (9.4 minutes at tt) the last digits of the first calibration changed although the
+   code did not, and Gear integration in place of the trapezoidal rule was slower than both and was
+   stopped after 18 minutes.

@@ -13,6 +13,7 @@ WORK = os.path.join(ROOT, "build", "crossings")
 TABLE = os.path.join(ROOT, "doc", "crossings.rst")
 RESULTS = os.path.join(WORK, "results.json")
 CELLS = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]
+DRAWN = ["ft_pnp_pair", "ft_mirror", "ft_copier"]
 JOBS = 4
 
 # The shortest bench of each block, and the figures that decide whether it still works there
@@ -43,8 +44,12 @@ def config_path(corner):
 def write_config(corner):
     lines = [f'name = "crossings_{corner}"', 'kind = "models"', 'kit = "sky130"', "",
              "[models]", 'no_liberty = "crossing runs of the block benches only"', "",
-             "[library]", f"cells = {CELLS!r}".replace("'", '"'), 'schematic = "spice/{cell}.spice"', "",
-             "[spice]", 'options = "reltol=1e-4"', ""]
+             "[library]", f"cells = {CELLS!r}".replace("'", '"'), 'schematic = "spice/{cell}.spice"', ""]
+
+    # simulate the drawn cells from their extracted layouts
+    for drawn in DRAWN:
+        lines += ["[[cell]]", f'name = "{drawn}"', f'layout = "build/layout/{drawn}.mag"', 'parasitics = "c"', ""]
+    lines += ["[spice]", 'options = "reltol=1e-4"', ""]
     for name, process, vdd, temp, passives in CORNERS:
         if name != corner:
             continue
@@ -103,11 +108,12 @@ def write_table(results):
     text = f"""Crossing runs
 =============
 
-Each block's shortest bench was run on the schematic at the crossings of process, supply and
+Each block's shortest bench was run at the crossings of process, supply and
 temperature that the operating ranges allow, and with the passives set against the transistors.
 ``make crossings`` (scripts/crossings.py) made this page, and ``python3 scripts/crossings.py BENCH``
 reruns one bench and keeps the others' last results; the figures are printed as the benches
-print them, and a cell reads "failed" where the run failed.
+print them, and a cell reads "failed" where the run failed. The pair, the mirror array and the copiers
+are simulated from their extracted layouts (capacitance only), the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
