@@ -38,7 +38,8 @@ transfer:
 clean:
 	rm -rf build
 
-# block benches outside sign-off, one corner (CORNER=tt by default)
+# block benches outside sign-off, one corner (CORNER=tt by default), drawn cells extracted
+# The headroom check reads the copier's devices by their schematic names, so it takes the schematic.
 CORNER ?= tt
 BLOCK_BENCHES := comparator mirror_dc frontend_noise loop_step
 
@@ -51,9 +52,13 @@ blocks: logic layout
 	  "layout = \"build/layout/$$cell.mag\"" 'parasitics = "c"' >> build/blocks.toml; done
 	for bench in $(BLOCK_BENCHES); do \
 	  printf '%s\n' '[[bench]]' "name = \"$$bench\"" "deck = \"benches/$$bench.sp\"" >> build/blocks.toml; done
+	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim build/blocks.toml $$bench --corner $(CORNER) || exit 1; done
 	sed 's/^let headroom = 0$$/let headroom = 1/' benches/copier_loop.sp > build/copier_headroom.sp
-	printf '%s\n' '[[bench]]' 'name = "copier_headroom"' 'deck = "build/copier_headroom.sp"' >> build/blocks.toml
-	for bench in $(BLOCK_BENCHES) copier_headroom; do $(SIGNOFF) sim build/blocks.toml $$bench --corner $(CORNER) || exit 1; done
+	printf '%s\n' 'include = "signoff/foytherm.limits.toml"' '[library]' \
+	  'cells = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]' \
+	  'schematic = "spice/{cell}.spice"' '[[bench]]' 'name = "copier_headroom"' \
+	  'deck = "build/copier_headroom.sp"' > build/headroom.toml
+	$(SIGNOFF) sim build/headroom.toml copier_headroom --corner $(CORNER)
 
 # drawn cells, each script run from build/layout, where it writes its .mag files
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
