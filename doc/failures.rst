@@ -203,6 +203,45 @@ Decisions under mismatch
    over 30 samples, but the level offsets still spread with a sigma of 0.41 and 0.46 uA about means
    of -0.20 and -0.25 uA. Not fixed.
 
+Decisions under mismatch, attempt 1 of 3
+   A p cascode on the memory device (XMMC) and one on each replica unit (XMRC1, XMRC2), biased from a
+   small diode in each copier, held the memory drain DM within 25 mV while the idle drain fell by
+   0.5 to 0.65 V. The memory device and its replica units went to 10 by 2 um and the replica receiver
+   to 24 by 4 um. The held gate still moved by -2.5 mV between the end of its sample and the
+   comparator edge, and the decision bench at tt gave level offsets of -296 and -243 nA (copier
+   schematic, mirror array extracted). The kick came from the replica, not from D. While the replica
+   switch is open, the replica's drain floats up to VDD, its units go into triode, and their gate
+   charge changes when the switch closes. The longer units doubled it. The least copier phase margin
+   also fell to 45.5 degrees at fast. Not kept.
+
+Decisions under mismatch, attempt 2 of 3
+   A park switch (XSK) now sinks the replica current whenever the comparators do not take it, so that
+   the replica is in the same state when the gate is sampled and when it drives the comparators.
+   Driven by SAMPLE, it parked the replica only while sampling, which moved the same kick into the
+   sending period and gave a copier gain of 0.98 (copier_error). Driven by the inverse of REPLICA, it
+   keeps the replicas of A1 and B1 conducting at all times, and the kick fell to 0.04 mV, with level
+   offsets of +26 and -5 nA at tt. Rz went from 8 to 10 kOhm to restore the phase margin (52.2
+   degrees at fast). The first 10 samples of make mismatch on the copier schematic gave a sigma of 333
+   and 301 nA about means of +21 and +25 nA. The larger Rz slows the settling tail of the loop zero,
+   so the drawn copier's copier_unit_error read -24.6 nA at slow against its -25 nA limit, and 1 us
+   more of receive time brought it to -7.4 nA. The copier curvature rose to 0.31 LSB at slow. Not kept.
+
+Decisions under mismatch, attempt 3 of 3
+   The replica gates now hang on C, the plate side of Rz. Rz carries no dc, so they see the held
+   voltage, and their capacitance joins the 8 pF hold capacitor instead of loading the gate pole. Rz is
+   back at 8 kOhm, and the bus capacitors XCCA and XCCB went from 1 to 0.6 pF, which raises the lowest
+   crossover from 3.2 to 3.9 MHz at fast. The memory device and its replica units are 14 by 2 um, which
+   leaves 0.10 V between X and XMS's Vdsat at the top held current at slow (copier schematic,
+   0.065 V at 10 by 2 um, 0.15 V before). On the drawn copier the least phase margin is 59.5, 57.5 and 53.3 degrees at tt,
+   slow and fast, the curvature 0.05, 0.12 and 0.06 LSB, and copier_unit_error -11.0, -17.0 and
+   -8.5 nA. The decision bench gives level offsets of +10 and -6 nA at tt (+171 and +137 nA at 1.62 V)
+   and makes no wrong decision at any corner or at 1.62 V. The decision bench of make mismatch, with
+   the copier and the mirror array extracted, makes no wrong decision over 30 samples, and the level
+   offsets spread with a sigma of 0.31 and 0.28 uA about means of -0.05 uA, so the mean plus three
+   sigma is 0.99 and 0.89 uA against the 1.2 uA tolerance. What is left is mostly the memory device
+   against its replica units, then J with its VBN diode and the VBN feeders in the mirror array, which
+   was not changed. The copier grew from 6,164 to 7,274 um2.
+
 Layout
 ------
 
@@ -270,4 +309,7 @@ Whole-circuit run time (attempts 1 to 3)
    supply current within 0.02 %, and took 12.3, 16.6 and 16.2 CPU minutes against 17.2, 21.8 and
    22.3. At 1e-3 (9.4 minutes at tt) the last digits of the first calibration changed although the
    code did not, and Gear integration in place of the trapezoidal rule was slower than both and was
-   stopped after 18 minutes.
+   stopped after 18 minutes. Through signoff sim, a run at tt then took 13.7 CPU minutes with four to five
+   cores busy. The copier's cascodes, cascode bias and park switch (see Decisions under mismatch)
+   added about 60 devices, and the three corners then took 15.3, 16.1 and 15.1 CPU minutes with four
+   to six cores busy. Not met.
