@@ -58,21 +58,15 @@ XSINND IUNIT G_IIN_D VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0
 * meter the copier under test on both buses
 VMRX BUS_B RX_DUT 0
 VMTX BUS_A TX_DUT 0
-XB1 RX_DUT TX_DUT REP SAMPLE_B1 RECEIVE_B1 SEND_GATE_B1 REPLICA_B PARK_B VSS VBN VNC VDD VSS ft_copier
+XB1 RX_DUT TX_DUT REP SAMPLE_B1 RECEIVE_B1 SEND_GATE_B1 REPLICA_B VSS VBN VNC VDD VSS ft_copier
 
 * let A1 receive what B1 sends and hold bus A, as in operation
-XA1 BUS_A BUS_B REP SAMPLE_A1 RECEIVE_A1 SEND_GATE_A1 REPLICA_A PARK_A VSS VBN VNC VDD VSS ft_copier
-
-* park the replica currents as in ft_loop
-XPKAN PARK_A REPLICA_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; the loop's park inverter
-XPKAP PARK_A REPLICA_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.84 ps=1.84 ; the loop's park inverter
-XPKBN PARK_B REPLICA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; the loop's park inverter
-XPKBP PARK_B REPLICA_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.84 ps=1.84 ; the loop's park inverter
+XA1 BUS_A BUS_B REP SAMPLE_A1 RECEIVE_A1 SEND_GATE_A1 REPLICA_A VSS VBN VNC VDD VSS ft_copier
 
 * load the replica line as in ft_loop and ft_top
-XMRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; the loop's replica receiver
-XMRL LVLLO REP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; the loop's low-level copy
-XMRH LVLHI REP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; the loop's high-level copy
+XMRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the loop's replica receiver
+XMRL LVLLO REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the loop's low-level copy
+XMRH LVLHI REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; the loop's high-level copy
 XCMPLO LVLLO CLKOUT DLO VDD VSS ft_comparator
 XCMPHI LVLHI CLKOUT DHI VDD VSS ft_comparator
 CDLO DLO VSS 5f ; logic input
@@ -81,8 +75,8 @@ CCMPLO LVLLO VSS 30f ; wire estimate
 CCMPHI LVLHI VSS 30f ; wire estimate
 
 * add the bus capacitors and wire estimates of ft_loop
-XCCA BUS_A VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; the loop's 0.6 pF crossover capacitor
-XCCB BUS_B VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; the loop's 0.6 pF crossover capacitor
+XCCA BUS_A VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; the loop's 1 pF crossover capacitor
+XCCB BUS_B VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; the loop's 1 pF crossover capacitor
 CBA BUS_A VSS 60f ; wire estimate
 CBB BUS_B VSS 60f ; wire estimate
 CREP REP VSS 30f ; wire estimate

@@ -19,25 +19,24 @@ XSTEER SD STEER RXBUS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32
 XDUMP SD DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the loop's dump switch
 
 * load both buses as in ft_loop
-CRX RXBUS VSS 0.67p
-CTX TXBUS VSS 0.67p
+CRX RXBUS VSS 1.06p
+CTX TXBUS VSS 1.06p
 
 * meter the copier under test on both buses
 VMRX RXBUS RX 0
 VMTX TXBUS TX 0
-XDUT RX TX REP SAMPLE RECEIVE SEND REPLICA PARK RECOVER VBN VNC VDD VSS ft_copier
+XDUT RX TX REP SAMPLE RECEIVE SEND REPLICA RECOVER VBN VNC VDD VSS ft_copier
 RREP REP VSS 1meg
 
 * Send into a second copier that receives all the time, so that the
 * transmit bus sits at a receiver's input level as in operation.
-XLOAD TXBUS LOADTX LOADREP VDD VDD VSS VSS VSS VSS VBN VNC VDD VSS ft_copier
+XLOAD TXBUS LOADTX LOADREP VDD VDD VSS VSS VSS VBN VNC VDD VSS ft_copier
 RLOADTX LOADTX VSS 1meg
 RLOADREP LOADREP VSS 1meg
 
 * Drive the controls through 2 kOhm with 1 ns edges, as the switch driver does.
 * The source steps onto the bus at 100 ns, the sample switch opens at 600 ns,
 * the receive switch 3 ns later and the send switch closes at 606 ns.
-* The replica stays parked throughout, as in A1 and B1.
 VSAMPLE SAMPLE_SRC 0 pwl(0 {vdd} 600n {vdd} 601n 0)
 VRECEIVE RECEIVE_SRC 0 pwl(0 {vdd} 603n {vdd} 604n 0)
 VSEND SEND_SRC 0 pwl(0 0 606n 0 607n {vdd})
@@ -49,7 +48,6 @@ RSEND SEND_SRC SEND 2k
 RSTEER STEER_SRC STEER 2k
 RDUMP DUMP_SRC DUMP 2k
 RREPLICA VSS REPLICA 2k
-RPARK VDD PARK 2k
 RRECOVER VSS RECOVER 2k
 
 * Integrate with Gear, because the trapezoidal rule rings from step to step

@@ -34,12 +34,12 @@ XSINP IINPS VDD BUSIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32
 XSINN IINNS VDD BUSIN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * receive every bus in a copier biased by the array's own VBN and VNC
-XRA BUSA BUSA REPA VDD VDD VSS VSS VSS VSS VBN VNC VDD 0 ft_copier
-XRB BUSB BUSB REPB VDD VDD VSS VSS VSS VSS VBN VNC VDD 0 ft_copier
-XR0 BUS0 BUS0 REP0 VDD VDD VSS VSS VSS VSS VBN VNC VDD 0 ft_copier
-XRCAL BUSCAL BUSCAL REPCAL VDD VDD VSS VSS VSS VSS VBN VNC VDD 0 ft_copier
-XROFF BUSOFF BUSOFF REPOFF VDD VDD VSS VSS VSS VSS VBN VNC VDD 0 ft_copier
-XRIN BUSIN BUSIN REPIN VDD VDD VSS VSS VSS VSS VBN VNC VDD 0 ft_copier
+XRA BUSA BUSA REPA VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XRB BUSB BUSB REPB VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XR0 BUS0 BUS0 REP0 VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XRCAL BUSCAL BUSCAL REPCAL VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XROFF BUSOFF BUSOFF REPOFF VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+XRIN BUSIN BUSIN REPIN VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
 RREPA REPA 0 1meg
 RREPB REPB 0 1meg
 RREP0 REP0 0 1meg
@@ -49,12 +49,12 @@ RREPIN REPIN 0 1meg
 VSS VSS 0 0
 
 * load each bus as in ft_loop
-CBUSA BUSA 0 0.67p
-CBUSB BUSB 0 0.67p
-CBUS0 BUS0 0 0.67p
-CBUSCAL BUSCAL 0 0.67p
-CBUSOFF BUSOFF 0 0.67p
-CBUSIN BUSIN 0 0.67p
+CBUSA BUSA 0 1.06p
+CBUSB BUSB 0 1.06p
+CBUS0 BUS0 0 1.06p
+CBUSCAL BUSCAL 0 1.06p
+CBUSOFF BUSOFF 0 1.06p
+CBUSIN BUSIN 0 1.06p
 
 * Hold the level lines at the comparators' trip point near 0.9 V, where the decision reads them. Their
 * real loads are in the decision bench.

@@ -205,10 +205,8 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
        side of each level with the idle gate floating.
      - decision at tt, slow, fast and ff 125 C 1.62 V: no wrong decision, least margin 0.46 of
        Iref/8. make mismatch at tt with the copier and mirror array extracted: no wrong decision
-       over 30 samples, and the level offsets spread with a sigma of 0.31 and 0.28 uA about means of
-       -0.05 uA (0.99 and 0.89 uA at the mean plus three sigma against 1.2 uA), after the memory
-       device and its replica units got p cascodes, the replica a park switch and the replica gates
-       moved to the plate side of Rz (doc/failures.rst, three attempts).
+       over 30 samples, but the level offsets spread with a sigma of 0.41 and 0.46 uA, so matching
+       is not closed (listed).
    * - 7
      - A test accepted almost any scale error.
      - minor

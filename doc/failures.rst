@@ -240,7 +240,12 @@ Decisions under mismatch, attempt 3 of 3
    offsets spread with a sigma of 0.31 and 0.28 uA about means of -0.05 uA, so the mean plus three
    sigma is 0.99 and 0.89 uA against the 1.2 uA tolerance. What is left is mostly the memory device
    against its replica units, then J with its VBN diode and the VBN feeders in the mirror array, which
-   was not changed. The copier grew from 6,164 to 7,274 um2.
+   was not changed. The copier grew from 6,164 to 7,274 um2. In the CI run of baa8bbe, the whole
+   bench at slow then gave no code. Calibration A made a different second digit (both comparators
+   high where a run of the same deck before had the low one alone), fell into the alternating stream
+   2202020202020 and READY never rose, while tt and fast converted. The same deck had converted
+   correctly at slow in an earlier run (code 205), so that decision sits on a level at slow. The cause
+   was not traced in time, and the copier went back to its earlier design (d46cc2e). Not kept.
 
 Layout
 ------
@@ -310,6 +315,5 @@ Whole-circuit run time (attempts 1 to 3)
    22.3. At 1e-3 (9.4 minutes at tt) the last digits of the first calibration changed although the
    code did not, and Gear integration in place of the trapezoidal rule was slower than both and was
    stopped after 18 minutes. Through signoff sim, a run at tt then took 13.7 CPU minutes with four to five
-   cores busy. The copier's cascodes, cascode bias and park switch (see Decisions under mismatch)
-   added about 60 devices, and the three corners then took 15.3, 16.1 and 15.1 CPU minutes with four
-   to six cores busy. Not met.
+   cores busy. With the copier of the third attempt under Decisions under mismatch, which was not
+   kept, the three corners took 15.3, 16.1 and 15.1 CPU minutes with four to six cores busy. Not met.

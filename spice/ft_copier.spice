@@ -1,20 +1,15 @@
 * ft_copier
 
-.subckt ft_copier RX TX REP SAMPLE RECEIVE SEND REPLICA PARK RECOVER VBN VNC VDD VSS
+.subckt ft_copier RX TX REP SAMPLE RECEIVE SEND REPLICA RECOVER VBN VNC VDD VSS
 
 * hold the current
-XMM DM G VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 2 um long halves the replica mismatch, W/L 7 keeps G near 0.23 V at 12.5 uA, ss, 1.62 V
-XMMC D PC DM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode, DM moves 25 mV while an idle D falls by 0.6 V
-XCM C VDD sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF puts the loop zero near 2.5 MHz, below the 3.9 MHz crossover at ff, 125 C
-XRZ G C VSS sky130_fd_pr__res_high_po_0p35 l=8 ; 8 kOhm, gate pole near 70 MHz with XMM alone on G
+XMM D G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W/L 10 keeps G above 0.3 V at 12.5 uA, ss, 1.62 V
+XCM C VDD sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF puts the loop zero near 2.5 MHz, below the 4 MHz crossover at ff, 125 C
+XRZ G C VSS sky130_fd_pr__res_high_po_0p35 l=8 ; 8 kOhm, gate pole near 70 MHz with 0.27 pF on G
 
 * D and G are both high-impedance nodes, so the loop has two integrators. Rz in series with the hold
 * capacitor adds the zero that gives it phase margin. No dc flows in Rz, so the gate keeps the capacitor
 * voltage once the sample switch opens.
-
-* bias the p cascodes
-XMQ PC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 1 uA
-XMQD PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; leaves 0.44 V across XMM and 0.3 V of room on D at ss, -40 C, 1.62 V
 
 * bias the drain
 XMB N VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 units, J = 10 uA
@@ -44,17 +39,9 @@ XST D SEND TX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 * The amplifier senses the bus through its own switch, so the drop across the receive switch stays out
 * of the loop. The send switch has the same size and carries the same current, so its drop cancels it.
 
-* tap the held voltage twice
-* The replica gates hang on C, the plate side of Rz, which carries no dc, so they see the held gate
-* voltage while their capacitance adds to the hold capacitor rather than to the gate pole.
-XMR1 RM C VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; two units of XMM's geometry make an exact x2
-XMR2 RM C VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMRC1 R PC RM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two units of XMMC, so RM sits at DM
-XMRC2 R PC RM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* Park the replica current whenever the comparators do not take it. A replica that stops conducting
-* changes its gate charge and moves the held voltage by about 2 mV, so a replica in use never stops.
-XSK R PARK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 25 uA with R under 30 mV at every corner
+* tap the gate twice
+XMR1 R G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; two units of XMM's geometry make an exact x2
+XMR2 R G VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSP R REPLICA REP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; saturates at 38 uA at ss, -40 C, 1.62 V, the full-range replica needs 21.5
 
 .ends

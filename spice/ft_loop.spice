@@ -13,17 +13,10 @@ XDRV CLK
 + SAMPLE_A1 SAMPLE_A2 SAMPLE_B1 SAMPLE_B2 VDD VSS ft_switch_driver
 
 * place the copier pairs
-XA1 BUS_A BUS_B REP SAMPLE_A1 RECEIVE_A1 SEND_GATE_A1 REPLICA_A PARK_A RECOVER_A VBN VNC VDD VSS ft_copier
-XA2 BUS_A BUS_B REP SAMPLE_A2 RECEIVE_A2 SEND_GATE_A2 VSS VSS RECOVER_A VBN VNC VDD VSS ft_copier
-XB1 BUS_B BUS_A REP SAMPLE_B1 RECEIVE_B1 SEND_GATE_B1 REPLICA_B PARK_B RECOVER_B VBN VNC VDD VSS ft_copier
-XB2 BUS_B BUS_A REP SAMPLE_B2 RECEIVE_B2 SEND_GATE_B2 VSS VSS RECOVER_B VBN VNC VDD VSS ft_copier
-
-* park the replicas of A1 and B1 between their replica periods
-* A2 and B2 never drive the comparators, and their replicas stay off.
-XPKAN PARK_A REPLICA_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
-XPKAP PARK_A REPLICA_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.84 ps=1.84 ; 2:1 for equal edges
-XPKBN PARK_B REPLICA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPKBP PARK_B REPLICA_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.84 ps=1.84
+XA1 BUS_A BUS_B REP SAMPLE_A1 RECEIVE_A1 SEND_GATE_A1 REPLICA_A RECOVER_A VBN VNC VDD VSS ft_copier
+XA2 BUS_A BUS_B REP SAMPLE_A2 RECEIVE_A2 SEND_GATE_A2 VSS RECOVER_A VBN VNC VDD VSS ft_copier
+XB1 BUS_B BUS_A REP SAMPLE_B1 RECEIVE_B1 SEND_GATE_B1 REPLICA_B RECOVER_B VBN VNC VDD VSS ft_copier
+XB2 BUS_B BUS_A REP SAMPLE_B2 RECEIVE_B2 SEND_GATE_B2 VSS RECOVER_B VBN VNC VDD VSS ft_copier
 
 * steer the reference halves and I0
 XSIAA IA G_IA_A BUS_A VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; passes 5 uA into a 0.85 V bus at ss, -40 C, 1.62 V
@@ -47,13 +40,13 @@ XSOFF IOFF G_IOFF_ON BUS_B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as
 XSOFFD IOFF G_IOFF_D VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * receive the replica current
-XMRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; W/L 6 keeps REP low for the replica switch, 96 um2 halves the receiver mismatch
-XMRL REPLO REP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMRH REPHI REP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMRD REP REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide, so REP stays low and the replica switch keeps its drive
+XMRL REPLO REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMRH REPHI REP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * set the copier loop crossover
-XCCA BUS_A VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; 0.6 pF, crossover 3.9 to 16 MHz over held range and corners
-XCCB BUS_B VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XCCA BUS_A VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, crossover 3.6 to 21 MHz over held range and corners
+XCCB BUS_B VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * add wire estimates
 CBA BUS_A VSS 60f ; wire estimate
@@ -61,7 +54,5 @@ CBB BUS_B VSS 60f ; wire estimate
 CREP REP VSS 30f ; wire estimate
 CRECA RECOVER_A VSS 30f ; wire estimate, the recovery drive runs to both copiers of a pair
 CRECB RECOVER_B VSS 30f ; wire estimate
-CPKA PARK_A VSS 20f ; wire estimate
-CPKB PARK_B VSS 20f ; wire estimate
 
 .ends

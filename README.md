@@ -34,17 +34,17 @@ The 1:8 pair, the four copiers and the mirror array are simulated from their ext
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | First correct code after a 10 us ramp (within 0.5 C of the ideal converter) | 60 us | 56.75 us at tt, slow and fast | CI run, whole |
-| Supply current, tt, 1.8 V | 350 uA | 277 uA | CI run, whole |
+| Supply current, tt, 1.8 V | 350 uA | 250 uA | CI run, whole |
 | Untrimmed reading at 27 C, tt | 3.0 C | code 780, 26.84 C (0.16 C) | CI run, whole |
 | Calibrated code against an ideal converter | 0.5 C | 0.16 C at tt (780 against 781.38), 0.022 C at slow (205 against 204.82), 0.0 C at fast (1648) | CI run, whole |
 | PTAT loop phase margin | 50 deg | 70.0 tt, 78.8 slow, 64.0 fast | CI run, loops |
 | CTAT loop phase margin | 50 deg | 63.0 tt, 78.9 slow, 56.4 fast | CI run, loops |
-| Copier phase margin, least of four at both current extremes | 50 deg | 59.5 tt, 57.5 slow, 53.3 fast | CI run, copier_loop |
+| Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.3 slow, 50.7 fast | CI run, copier_loop |
 | Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.43 tt, 3.85 slow, 0.62 fast | CI run, startup |
 | Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | 1.91 tt, 4.32 slow, 0.83 fast | CI run, startup |
 | Wrong decisions with S at Iref/8 from each level (project row) | 0 | 0 at every corner, and at 1.62 V on every corner | CI run, decision |
-| Copier error curvature over the held range (project row) | 0.5 LSB | 0.05 tt, 0.12 slow, 0.06 fast | CI run, copier_error |
-| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.29 tt, 0.29 slow, 0.29 fast (process corners at 27 C), not met | CI run, noise |
+| Copier error curvature over the held range (project row) | 0.5 LSB | 0.07 tt, 0.06 slow, 0.26 fast | CI run, copier_error |
+| Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.30 tt, 0.30 slow, 0.30 fast (process corners at 27 C), not met | CI run, noise |
 | Temperature error, supply shift, INL, model agreement | see the specification | not measured, the model is not built | |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
 
@@ -61,16 +61,19 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 |---|---|
 | `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic | that conversion reads 1908, the next one 207 against an ideal 206.6 |
 | `make mismatch`: front end over 30 samples at tt, pair and mirror array extracted, trimmed at 27 C, ideal conversion | 2.49 C at the mean plus three sigma, trim needed -71 to +63 LSB |
-| `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, level offsets with a sigma of 0.31 and 0.28 uA about means of -0.05 uA, so 0.99 and 0.89 uA at the mean plus three sigma against the 1.2 uA tolerance, least margin 0.24 of Iref/8 |
-| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted, run on d46cc2e before the copier's cascodes and replica park | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
+| `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
+| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
-| `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at all six (doc/crossings.rst), least copier margin 52.3 degrees at ss, -40 C, 1.62 V with the passives low |
+| `make crossings`: each block's shortest bench at the crossings, every cell from its schematic (the mirror array's schematic has carried no wire estimates since it was drawn), run on d46cc2e before the script took the drawn cells extracted | doc/crossings.rst |
 
-One whole-circuit run (57 us, about 650 devices and the logic) takes WHOLE_CPU CPU minutes, measured with
-`time` on WHOLE_RUN. The whole bench relaxes reltol to 3e-4 in its own deck, which gave the same
-digits in every conversion as the configuration's 1e-4 at tt, slow and fast (doc/failures.rst). The
-whole `.ci/run` took CI_WALL minutes on 8 cores and CI_CPU CPU minutes (user and system), measured with `time`,
-against the 30 minutes and 160 CPU minutes aimed at.
+One whole-circuit run (57 us, about 600 devices and the logic) took 13.7 CPU minutes at tt while four to
+five cores were busy, measured with `time` on `signoff sim signoff/foytherm.toml whole --corner tt`,
+which runs it twice. The whole bench relaxes reltol to 3e-4 in its own deck, which gave the same
+digits in every conversion as the configuration's 1e-4 at tt, slow and fast (doc/failures.rst). At
+slow and fast the same decks took 16.6 and 16.2 CPU minutes while every core was busy. That is over
+the 15 minutes aimed at, and is listed in signoff/pending. The whole `.ci/run` of 9a893e7 took 31.7
+minutes on 8 cores and 206.7 CPU minutes (user and system), measured with `time`, against the 30
+minutes and 160 CPU minutes aimed at.
 
 ## Layout
 
@@ -81,12 +84,11 @@ which checks DRC in KLayout and Magic, LVS with netgen, and one row on the extra
 | Cell | Area | Own row | Picture |
 |---|---|---|---|
 | ft_pnp_pair | 383 um2 | delta-VBE at equal currents, scaled to 27 C: 54.8 mV at tt | doc/ft_pnp_pair.png |
-| ft_copier | 7,274 um2 | held-current error of one copy: -11.0 nA at tt | doc/ft_copier.png |
-| ft_mirror | 35,565 um2 | Iin/Iref against its unit-count value, each output into a receiving copier: -0.65 % at tt, -1.43 % at slow, -0.57 % at fast | doc/ft_mirror.png |
+| ft_copier | 6,164 um2 | held-current error of one copy: -10.2 nA at tt | doc/ft_copier.png |
+| ft_mirror | 35,565 um2 | Iin/Iref against its unit-count value, each output into a receiving copier: -0.65 % at tt, -1.42 % at slow, -0.57 % at fast | doc/ft_mirror.png |
 
 The pair is a 3x3 common centroid with the single unit in the centre. In the copier the memory device
-sits between the two units of its x2 replica with the three p cascodes above them, the replica gates
-run on metal2 to the plate side of the zero resistor, and the hold capacitor and the memory gate are kept away
+sits between the two units of its x2 replica, and the hold capacitor and the memory gate are kept away
 from the switch drive lines. The mirror array places each unit as its own device in four
 common-centroid arrays (the REFP units, the PIP units, the units on IP and IPF, and those on IC and
 ICF), each row with a dummy at both ends. Its schematic carries no wire estimates, because the
@@ -117,13 +119,6 @@ exactly I_A + I_B. That difference is the decoder's scale, so unit mismatch in t
 cannot enter the radix estimate. The first digit of each calibration is forced. The decoder accumulates
 the radix-2 value V0 and its first-order radix term V1 as the digits arrive, and every temperature code
 is r0 = V0 - delta V1 + kappa, with delta and kappa from the two calibrations.
-
-The memory device and its two replica units carry p cascodes, so the held gate does not follow the
-drain when an idle copier's drain falls. The replicas of A1 and B1 conduct at all times, into a park
-switch whenever the comparators do not take their current, because a replica that stops conducting
-changes its gate charge and kicks the held gate by about 2 mV. The replica gates hang on the plate
-side of the zero resistor, so they add to the hold capacitor and not to the gate pole. The parked
-replicas cost about 27 uA of supply at tt.
 
 Every copier starts each conversion from its bias point. Pair A is precharged while pair B samples
 the input, B2 in period 25 while B1's replica makes the last digit, and B1 in period 26. During the
