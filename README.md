@@ -71,9 +71,9 @@ five cores were busy, measured with `time` on `signoff sim signoff/foytherm.toml
 which runs it twice. The whole bench relaxes reltol to 3e-4 in its own deck, which gave the same
 digits in every conversion as the configuration's 1e-4 at tt, slow and fast (doc/failures.rst). At
 slow and fast the same decks took 16.6 and 16.2 CPU minutes while every core was busy. That is over
-the 15 minutes aimed at, and is listed in signoff/pending. The whole `.ci/run` of 9a893e7 took 31.7
-minutes on 8 cores and 206.7 CPU minutes (user and system), measured with `time`, against the 30
-minutes and 160 CPU minutes aimed at.
+the 15 minutes aimed at, and is listed in signoff/pending. The whole `.ci/run` of b5f30f4 took 25.6
+minutes on 8 cores and 172.7 CPU minutes (user and system), measured with `time`, against the 30
+minutes and 160 CPU minutes aimed at (31.7 and 206.7 for 9a893e7).
 
 ## Layout
 
