@@ -40,6 +40,7 @@ XR0 BUS0 BUS0 REP0 VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
 XRCAL BUSCAL BUSCAL REPCAL VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
 XROFF BUSOFF BUSOFF REPOFF VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
 XRIN BUSIN BUSIN REPIN VDD VDD VSS VSS VSS VBN VNC VDD 0 ft_copier
+* tie the unused replica outputs
 RREPA REPA 0 1meg
 RREPB REPB 0 1meg
 RREP0 REP0 0 1meg

@@ -215,11 +215,11 @@ Decisions under mismatch, attempt 1 of 3
    also fell to 45.5 degrees at fast. Not kept.
 
 Decisions under mismatch, attempt 2 of 3
-   A park switch (XSK) now sinks the replica current whenever the comparators do not take it, so that
+   A park switch (XSK) sank the replica current whenever the comparators do not take it, so that
    the replica is in the same state when the gate is sampled and when it drives the comparators.
    Driven by SAMPLE, it parked the replica only while sampling, which moved the same kick into the
    sending period and gave a copier gain of 0.98 (copier_error). Driven by the inverse of REPLICA, it
-   keeps the replicas of A1 and B1 conducting at all times, and the kick fell to 0.04 mV, with level
+   kept the replicas of A1 and B1 conducting at all times, and the kick fell to 0.04 mV, with level
    offsets of +26 and -5 nA at tt. Rz went from 8 to 10 kOhm to restore the phase margin (52.2
    degrees at fast). The first 10 samples of make mismatch on the copier schematic gave a sigma of 333
    and 301 nA about means of +21 and +25 nA. The larger Rz slows the settling tail of the loop zero,
@@ -227,11 +227,11 @@ Decisions under mismatch, attempt 2 of 3
    more of receive time brought it to -7.4 nA. The copier curvature rose to 0.31 LSB at slow. Not kept.
 
 Decisions under mismatch, attempt 3 of 3
-   The replica gates now hang on C, the plate side of Rz. Rz carries no dc, so they see the held
-   voltage, and their capacitance joins the 8 pF hold capacitor instead of loading the gate pole. Rz is
+   The replica gates were hung on C, the plate side of Rz. Rz carries no dc, so they saw the held
+   voltage, and their capacitance joined the 8 pF hold capacitor instead of loading the gate pole. Rz is
    back at 8 kOhm, and the bus capacitors XCCA and XCCB went from 1 to 0.6 pF, which raises the lowest
-   crossover from 3.2 to 3.9 MHz at fast. The memory device and its replica units are 14 by 2 um, which
-   leaves 0.10 V between X and XMS's Vdsat at the top held current at slow (copier schematic,
+   crossover from 3.2 to 3.9 MHz at fast. The memory device and its replica units were 14 by 2 um, which
+   left 0.10 V between X and XMS's Vdsat at the top held current at slow (copier schematic,
    0.065 V at 10 by 2 um, 0.15 V before). On the drawn copier the least phase margin is 59.5, 57.5 and 53.3 degrees at tt,
    slow and fast, the curvature 0.05, 0.12 and 0.06 LSB, and copier_unit_error -11.0, -17.0 and
    -8.5 nA. The decision bench gives level offsets of +10 and -6 nA at tt (+171 and +137 nA at 1.62 V)
@@ -244,8 +244,8 @@ Decisions under mismatch, attempt 3 of 3
    bench at slow then gave no code. Calibration A made a different second digit (both comparators
    high where a run of the same deck before had the low one alone), fell into the alternating stream
    2202020202020 and READY never rose, while tt and fast converted. The same deck had converted
-   correctly at slow in an earlier run (code 205), so that decision sits on a level at slow. The cause
-   was not traced in time, and the copier went back to its earlier design (d46cc2e). Not kept.
+   correctly at slow in an earlier run (code 205). That decision may sit close to a level at slow, but
+   this was not shown. The cause was not traced in time, and the copier went back to its earlier design (d46cc2e). Not kept.
 
 Layout
 ------
@@ -311,8 +311,8 @@ Whole-circuit run time (attempts 1 to 3)
    (make mismatch-loop), which puts an idle run near 15.9. The third attempt relaxed reltol from the
    configuration's 1e-4 to 3e-4 in the whole bench's own deck. The same decks, run with ngspice
    while every core was busy, gave the same digits in every conversion at tt, slow and fast and the
-   supply current within 0.02 %, and took 12.3, 16.6 and 16.2 CPU minutes against 17.2, 21.8 and
-   22.3. At 1e-3 (9.4 minutes at tt) the last digits of the first calibration changed although the
+   supply current within 0.02 %, and took 12.3, 16.6 and 16.2 CPU minutes against 21.8 and 22.3 at
+   slow and fast at 1e-4, and 17.2 per run at tt through signoff sim. At 1e-3 (9.4 minutes at tt) the last digits of the first calibration changed although the
    code did not, and Gear integration in place of the trapezoidal rule was slower than both and was
    stopped after 18 minutes. Through signoff sim, a run at tt then took 13.7 CPU minutes with four to five
    cores busy. With the copier of the third attempt under Decisions under mismatch, which was not

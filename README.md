@@ -64,7 +64,7 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 | `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
 | `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
-| `make crossings`: each block's shortest bench at the crossings, every cell from its schematic (the mirror array's schematic has carried no wire estimates since it was drawn), run on d46cc2e before the script took the drawn cells extracted | doc/crossings.rst |
+| `make crossings`: each block's shortest bench at the crossings, every cell from its schematic (the mirror array's schematic has carried no wire estimates since it was drawn), committed with 9a893e7, before the script took the drawn cells extracted | doc/crossings.rst |
 
 One whole-circuit run (57 us, about 600 devices and the logic) took 13.7 CPU minutes at tt while four to
 five cores were busy, measured with `time` on `signoff sim signoff/foytherm.toml whole --corner tt`,
