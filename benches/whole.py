@@ -85,15 +85,15 @@ echo "dc ioff = $&ioff"
 """
 
 
-def transient_deck(env, stop=STOP, extra=""):
+def transient_deck(env, stop=STOP, extra="", probes=()):
     switches = " ".join(name.lower() for name in SWITCHES)
     digital_switches = " ".join("d" + name.lower() for name in SWITCHES)
     codes = " ".join(CODE_BITS)
     digital_codes = " ".join("d" + bit for bit in CODE_BITS)
     vvp = os.path.join(ROOT, "build", "logic", "ft_logic_cosim.vvp")
     saved = " ".join(["v(clk)", "v(dlo)", "v(dhi)", "v(valid)", "v(ready)", "i(vdd)", "v(ioff_on)"]
-                     + [f"v({bit})" for bit in CODE_BITS])
-    columns = saved.replace("i(vdd)", "i(vdd)")
+                     + [f"v({bit})" for bit in CODE_BITS] + [f"v({node})" for node in probes])
+    columns = saved
     return f"""whole: transistor circuit with its logic
 {includes(env, ['ft_frontend', 'ft_loop', 'ft_top'])}
 
@@ -161,8 +161,8 @@ def dc_currents(log):
     return currents
 
 
-def main():
-    env = environment()
+def convert(env, extra="", probes=(), label="whole"):
+    """Run the DC and transient decks, print the codes and figures, return the table."""
     workdir = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
@@ -175,13 +175,13 @@ def main():
     # the mirror array come first in both decks, so both decks see the same draw.
     currents = dc_currents(run_ngspice("dc.sp", dc_deck(env), workdir))
     ideal = measure.ideal_code(currents)
-    print(f"whole: DC currents {', '.join(f'{k} {v * 1e6:.4f} uA' for k, v in sorted(currents.items()))}")
-    print(f"whole: ideal calibrated code {ideal:.2f}")
+    print(f"{label}: DC currents {', '.join(f'{k} {v * 1e6:.4f} uA' for k, v in sorted(currents.items()))}")
+    print(f"{label}: ideal calibrated code {ideal:.2f}")
 
     # whole transient
-    run_ngspice("whole.sp", transient_deck(env), workdir)
+    run_ngspice("whole.sp", transient_deck(env, extra=extra, probes=probes), workdir)
     names = ["time", "v(clk)", "v(dlo)", "v(dhi)", "v(valid)", "v(ready)", "i(vdd)", "v(ioff_on)"]
-    names += [f"v({bit})" for bit in CODE_BITS]
+    names += [f"v({bit})" for bit in CODE_BITS] + [f"v({node})" for node in probes]
     table = measure.read_table(os.path.join(workdir, "whole.txt"), names)
     times = table["time"]
     threshold = vdd / 2
@@ -189,12 +189,12 @@ def main():
     # codes at each VALID pulse
     rises = measure.crossings(times, table["v(valid)"], threshold)
     if not rises:
-        sys.exit("whole: no VALID pulse, one conversion expected")
+        sys.exit(f"{label}: no VALID pulse, one conversion expected")
     codes = []
     for rise in rises:
         code = measure.bus_value(times, [table[f"v({bit})"] for bit in CODE_BITS], rise + PERIOD / 4, threshold)
         codes.append(code)
-        print(f"whole: code {code} at {rise * 1e6:.2f} us, {measure.temperature(code, transfer):.2f} C")
+        print(f"{label}: code {code} at {rise * 1e6:.2f} us, {measure.temperature(code, transfer):.2f} C")
 
     # diagnostic: raw digit streams of every conversion
     starts = measure.crossings(times, table["v(ioff_on)"], threshold)
@@ -208,7 +208,7 @@ def main():
             t = edges[2 * k + 2] - 5e-9
             digits.append((measure.value_at(times, table["v(dlo)"], t) > threshold)
                           + (measure.value_at(times, table["v(dhi)"], t) > threshold))
-        print(f"whole: conversion {number} digits {''.join(map(str, digits))}, "
+        print(f"{label}: conversion {number} digits {''.join(map(str, digits))}, "
               f"raw r0 {measure.rsd_value(digits):+.5f}")
 
     # figures
@@ -225,8 +225,13 @@ def main():
     # Time the first code that the ideal converter confirms. Without one the row cannot be judged.
     first_code = measure.first_correct(rises, errors, CORRECT_C)
     if first_code is None:
-        sys.exit(f"whole: no code within {CORRECT_C} C of the ideal converter, first_code_us not met")
+        sys.exit(f"{label}: no code within {CORRECT_C} C of the ideal converter, first_code_us not met")
     print(f"first_code_us = {first_code * 1e6:.3f}")
+    return table
+
+
+def main():
+    convert(environment())
 
 
 if __name__ == "__main__":

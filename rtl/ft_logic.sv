@@ -13,9 +13,11 @@ module ft_logic (
     output logic        READY
 );
 
-    logic       reset_n;
-    logic       digit_strobe, digit_lo, digit_hi, digit_cal_a, digit_cal_b;
-    logic [3:0] digit_index;
+    logic        reset_n;
+    logic        digit_strobe, digit_lo, digit_hi, digit_cal_a, digit_cal_b;
+    logic [3:0]  digit_index;
+    logic [10:0] code;
+    logic        valid, ready;
 
     ft_reset_sync reset_sync (
         .clk        (CLK),
@@ -24,11 +26,12 @@ module ft_logic (
     );
 
     ft_sequencer sequencer (
-        .clk  (CLK),
+        .clk        (CLK),
         .reset_n,
-        .d_lo (D_LO),
-        .d_hi (D_HI),
-        .sw   (SW),
+        .reset_in_n (RST_N),
+        .d_lo       (D_LO),
+        .d_hi       (D_HI),
+        .sw         (SW),
         .digit_strobe,
         .digit_index,
         .digit_lo,
@@ -47,9 +50,16 @@ module ft_logic (
         .digit_cal_a,
         .digit_cal_b,
         .trim  ($signed(TRIM)),
-        .code  (CODE),
-        .valid (VALID),
-        .ready (READY)
+        .code,
+        .valid,
+        .ready
     );
+
+    // Hold the outputs at their reset values while RST_N is low
+    // A simulation that starts with RST_N already low sees no falling edge, so the flip-flops
+    // stay unknown until the first clock edge. The level of RST_N defines the outputs meanwhile.
+    assign CODE  = RST_N ? code : '0;
+    assign VALID = RST_N && valid;
+    assign READY = RST_N && ready;
 
 endmodule

@@ -4,6 +4,7 @@
 module ft_sequencer (
     input  logic        clk,
     input  logic        reset_n,
+    input  logic        reset_in_n,
     input  logic        d_lo,
     input  logic        d_hi,
     output logic [26:0] sw,
@@ -53,7 +54,7 @@ module ft_sequencer (
     logic       reading, read_lo, read_hi;
     logic       stored_lo, stored_hi;
     logic       steer_lo, steer_hi;
-    switches_t  next_sw;
+    switches_t  next_sw, registered_sw;
 
     // Advance period and phase
     always_comb begin
@@ -183,22 +184,22 @@ module ft_sequencer (
     // Register state and switches
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            phase        <= WAIT;
-            period       <= '0;
-            stored_lo    <= 1'b0;
-            stored_hi    <= 1'b0;
-            sw           <= idle_switches();
-            digit_strobe <= 1'b0;
-            digit_index  <= '0;
-            digit_lo     <= 1'b0;
-            digit_hi     <= 1'b0;
-            digit_cal_a  <= 1'b0;
-            digit_cal_b  <= 1'b0;
+            phase         <= WAIT;
+            period        <= '0;
+            stored_lo     <= 1'b0;
+            stored_hi     <= 1'b0;
+            registered_sw <= idle_switches();
+            digit_strobe  <= 1'b0;
+            digit_index   <= '0;
+            digit_lo      <= 1'b0;
+            digit_hi      <= 1'b0;
+            digit_cal_a   <= 1'b0;
+            digit_cal_b   <= 1'b0;
         end else begin
-            phase        <= next_phase;
-            period       <= next_period;
-            sw           <= next_sw;
-            digit_strobe <= reading;
+            phase         <= next_phase;
+            period        <= next_period;
+            registered_sw <= next_sw;
+            digit_strobe  <= reading;
             if (reading) begin
                 stored_lo   <= read_lo;
                 stored_hi   <= read_hi;
@@ -210,5 +211,8 @@ module ft_sequencer (
             end
         end
     end
+
+    // Park every source while the reset input is low, whatever the flip-flops hold
+    assign sw = reset_in_n ? registered_sw : idle_switches();
 
 endmodule

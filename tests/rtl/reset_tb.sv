@@ -34,6 +34,30 @@ module reset_tb;
 
     always #(HALF_PERIOD) clk = !clk;
 
+    // Second instance with RST_N low from time zero and no clock edge for the first microsecond
+    logic        start_clk = 1'b0;
+    logic        start_rst_n = 1'b0;
+    logic [26:0] start_sw;
+    logic [10:0] start_code;
+    logic        start_valid, start_ready;
+
+    ft_logic start_dut (
+        .CLK   (start_clk),
+        .RST_N (start_rst_n),
+        .D_LO  (d_lo),
+        .D_HI  (d_hi),
+        .TRIM  (trim),
+        .SW    (start_sw),
+        .CODE  (start_code),
+        .VALID (start_valid),
+        .READY (start_ready)
+    );
+
+    initial begin
+        #1000.0;
+        forever #(HALF_PERIOD) start_clk = !start_clk;
+    end
+
     // Drive the decisions from a fixed-seed LFSR
     always @(negedge clk) begin
         pattern <= {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
@@ -65,6 +89,26 @@ module reset_tb;
                      $realtime / 1000.0, sw, code, valid, ready);
         end
     endtask
+
+    // Check the outputs of the instance that starts in reset before any clock edge
+    initial begin
+        #1.0;
+        repeat (2) begin
+            logic [37:0] outputs;
+            outputs = {start_sw, start_code, start_valid, start_ready};
+            samples++;
+            for (int i = 0; i < 38; i++)
+                if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknowns++;
+            if (start_sw !== IDLE_SW || start_code !== '0 || start_valid !== 1'b0 ||
+                start_ready !== 1'b0) begin
+                wrong_values++;
+                $display("outputs at %.3f us, in reset before any clock edge: SW = %b",
+                         $realtime / 1000.0, start_sw);
+            end
+            #998.0;
+        end
+        #(3.3 * HALF_PERIOD) start_rst_n = 1'b1;
+    end
 
     initial begin
         // Start with unknown state, then assert reset between edges
