@@ -6,7 +6,7 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
 .PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop \
-  starts
+  starts crossings-whole
 
 all: logic
 
@@ -78,6 +78,14 @@ mismatch: logic layout
 	$(SIGNOFF) sim runs/mismatch.toml decision --corner tt
 	$(SIGNOFF) sim runs/mismatch.toml copier_error --corner tt
 
-# whole circuit at slow and at ss, 27 C, 1.62 V from forced starts (about 70 CPU minutes)
-starts: logic layout
-	$(SIGNOFF) run -j 4 runs/starts.toml
+# whole circuit at slow and at ss, 27 C, 1.62 V from forced starts (about 110 CPU minutes)
+starts: logic layout build/logic/ft_logic_unknown_start.vvp
+	$(SIGNOFF) run -j 6 runs/starts.toml
+
+build/logic/ft_logic_unknown_start.vvp: $(LOGIC_SOURCES) tests/cases/ft_logic_unknown_start.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ -s ft_logic_unknown_start $(LOGIC_SOURCES) tests/cases/ft_logic_unknown_start.sv
+
+# whole circuit at ss and ff, -40, 27 and 125 C and 1.62 V (about 100 CPU minutes)
+crossings-whole: logic layout
+	$(SIGNOFF) run -j 6 runs/crossings_whole.toml

@@ -2,7 +2,8 @@
 """whole circuit from a forced start"""
 
 # Each memory gate and each comparator latch is held at a rail by a bench switch until RST_N is
-# released, so the bias wait must define them again before calibration A.
+# released, so the bias wait must define them again before calibration A. The start "unknown"
+# forces nothing but runs logic whose outputs are unknown until its first clock edge.
 
 import os
 import sys
@@ -14,14 +15,21 @@ import measure  # noqa: E402
 COPIERS = ("xa1", "xa2", "xb1", "xb2")
 COMPARATORS = ("xcmplo", "xcmphi")
 GATES = [f"xtop.xloop.{copier}.g" for copier in COPIERS]
+DRAINS = [f"xtop.xloop.{copier}.d" for copier in COPIERS]
+NODES = {"bus A": "xtop.xloop.bus_a", "bus B": "xtop.xloop.bus_b", "replica": "xtop.xloop.rep",
+         "low latch": "xtop.xcmplo.q", "high latch": "xtop.xcmphi.q"}
 STARTS = {
     "low": {"gate": "0", "q": "0", "qb": "vdd"},
     "high": {"gate": "vdd", "q": "vdd", "qb": "0"},
+    "unknown": None,
 }
+UNKNOWN_LOGIC = "ft_logic_unknown_start.vvp"
 
 
 def forcing(start):
     rails = STARTS[start]
+    if rails is None:
+        return ""
     lines = [
         "* forced start, every switch lets go as RST_N is released",
         f"VFORCE force 0 pwl(0 {{vdd}} {whole.RELEASE} {{vdd}} {whole.RELEASE + 2e-9} 0)",
@@ -41,9 +49,13 @@ def main():
     start = sys.argv[1]
     env = whole.environment()
     label = f"starts {start}"
-    table = whole.convert(env, extra=forcing(start), probes=GATES, label=label)
+    logic = UNKNOWN_LOGIC if start == "unknown" else "ft_logic_cosim.vvp"
+    if not os.path.isfile(os.path.join(whole.ROOT, "build", "logic", logic)):
+        sys.exit(f"{label}: build/logic/{logic} is missing, run make starts")
+    probes = GATES + DRAINS + list(NODES.values())
+    table = whole.convert(env, extra=forcing(start), probes=probes, label=label, logic=logic)
 
-    # Report the gates at the release, at the end of the bias wait and after calibration A's sample
+    # Report the states at the release, at the end of the bias wait and after calibration A's sample
     vdd = float(env["SIGNOFF_VDD"])
     times = table["time"]
     first_sample = measure.crossings(times, table["v(ioff_on)"], vdd / 2)
@@ -55,9 +67,12 @@ def main():
         "after sample": first_sample[0] + 2 * whole.PERIOD - 10e-9,
     }
     for name, moment in moments.items():
-        values = ", ".join(f"{copier} {measure.value_at(times, table[f'v({gate})'], moment):.3f} V"
-                           for copier, gate in zip(COPIERS, GATES))
-        print(f"{label}: gates at {name} ({moment * 1e6:.2f} us): {values}")
+        def level(node):
+            return f"{measure.value_at(times, table[f'v({node})'], moment):.3f} V"
+        gates = ", ".join(f"{copier} {level(node)}" for copier, node in zip(COPIERS, GATES))
+        drains = ", ".join(f"{copier} {level(node)}" for copier, node in zip(COPIERS, DRAINS))
+        others = ", ".join(f"{key} {level(node)}" for key, node in NODES.items())
+        print(f"{label}: at {name} ({moment * 1e6:.2f} us): gates {gates}; drains {drains}; {others}")
 
 
 if __name__ == "__main__":

@@ -85,12 +85,12 @@ echo "dc ioff = $&ioff"
 """
 
 
-def transient_deck(env, stop=STOP, extra="", probes=()):
+def transient_deck(env, stop=STOP, extra="", probes=(), logic="ft_logic_cosim.vvp"):
     switches = " ".join(name.lower() for name in SWITCHES)
     digital_switches = " ".join("d" + name.lower() for name in SWITCHES)
     codes = " ".join(CODE_BITS)
     digital_codes = " ".join("d" + bit for bit in CODE_BITS)
-    vvp = os.path.join(ROOT, "build", "logic", "ft_logic_cosim.vvp")
+    vvp = os.path.join(ROOT, "build", "logic", logic)
     saved = " ".join(["v(clk)", "v(dlo)", "v(dhi)", "v(valid)", "v(ready)", "i(vdd)", "v(ioff_on)"]
                      + [f"v({bit})" for bit in CODE_BITS] + [f"v({node})" for node in probes])
     columns = saved
@@ -161,7 +161,7 @@ def dc_currents(log):
     return currents
 
 
-def convert(env, extra="", probes=(), label="whole"):
+def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp"):
     """Run the DC and transient decks, print the codes and figures, return the table."""
     workdir = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -179,7 +179,7 @@ def convert(env, extra="", probes=(), label="whole"):
     print(f"{label}: ideal calibrated code {ideal:.2f}")
 
     # whole transient
-    run_ngspice("whole.sp", transient_deck(env, extra=extra, probes=probes), workdir)
+    run_ngspice("whole.sp", transient_deck(env, extra=extra, probes=probes, logic=logic), workdir)
     names = ["time", "v(clk)", "v(dlo)", "v(dhi)", "v(valid)", "v(ready)", "i(vdd)", "v(ioff_on)"]
     names += [f"v({bit})" for bit in CODE_BITS] + [f"v({node})" for node in probes]
     table = measure.read_table(os.path.join(workdir, "whole.txt"), names)
