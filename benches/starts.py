@@ -13,11 +13,12 @@ import whole  # noqa: E402
 import measure  # noqa: E402
 
 COPIERS = ("xa1", "xa2", "xb1", "xb2")
-COMPARATORS = ("xcmplo", "xcmphi")
+# Each latch's output Q is the bench's node DLO or DHI, its other output QB is inside the comparator.
+LATCHES = {"xcmplo": "dlo", "xcmphi": "dhi"}
 GATES = [f"xtop.xloop.{copier}.g" for copier in COPIERS]
 DRAINS = [f"xtop.xloop.{copier}.d" for copier in COPIERS]
 NODES = {"bus A": "xtop.xloop.bus_a", "bus B": "xtop.xloop.bus_b", "replica": "xtop.xloop.rep",
-         "low latch": "xtop.xcmplo.q", "high latch": "xtop.xcmphi.q"}
+         "low latch QB": "xtop.xcmplo.qb", "high latch QB": "xtop.xcmphi.qb"}
 STARTS = {
     "low": {"gate": "0", "q": "0", "qb": "vdd"},
     "high": {"gate": "vdd", "q": "vdd", "qb": "0"},
@@ -37,8 +38,8 @@ def forcing(start):
     ]
     for copier, gate in zip(COPIERS, GATES):
         lines.append(f"SG{copier} {gate} {rails['gate']} force 0 forcing")
-    for comparator in COMPARATORS:
-        lines.append(f"SQ{comparator} xtop.{comparator}.q {rails['q']} force 0 forcing")
+    for comparator, output in LATCHES.items():
+        lines.append(f"SQ{comparator} {output} {rails['q']} force 0 forcing")
         lines.append(f"SQB{comparator} xtop.{comparator}.qb {rails['qb']} force 0 forcing")
     return "\n".join(lines) + "\n"
 
