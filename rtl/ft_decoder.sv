@@ -11,6 +11,7 @@ module ft_decoder (
     input  logic              digit_cal_a,
     input  logic              digit_cal_b,
     input  logic signed [7:0] trim,
+    output logic              repeat_calibration,
     output logic [10:0]       code,
     output logic              valid,
     output logic              ready
@@ -35,6 +36,9 @@ module ft_decoder (
     logic signed [42:0] product;
     logic signed [43:0] scaled;
     logic signed [21:0] rounded, trimmed;
+    logic               accepted;
+    logic signed [15:0] v0_sum;
+    logic signed [17:0] v1_sum;
 
     // Look up the weights 2^(12-k) and (k+1) 2^(12-k)
     always_comb begin
@@ -76,6 +80,9 @@ module ft_decoder (
     end
 
     // Accumulate V0 and V1 as digits arrive
+    assign v0_sum = (digit_index == 4'd0) ? term0 : v0 + term0;
+    assign v1_sum = (digit_index == 4'd0) ? term1 : v1 + term1;
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             v0           <= '0;
@@ -88,16 +95,28 @@ module ft_decoder (
             if (digit_strobe) begin
                 finish_cal_a <= digit_cal_a;
                 finish_cal_b <= digit_cal_b;
-                if (digit_index == 4'd0) begin
-                    v0 <= term0;
-                    v1 <= term1;
-                end else begin
-                    v0 <= v0 + term0;
-                    v1 <= v1 + term1;
-                end
+                v0           <= v0_sum;
+                v1           <= v1_sum;
             end
         end
     end
+
+    // Check both calibrations before the sequencer leaves calibration B
+    ft_calibration_check check (
+        .clk,
+        .reset_n,
+        .digit_strobe,
+        .digit_index,
+        .term0,
+        .digit_cal_a,
+        .digit_cal_b,
+        .v0_sum,
+        .v1_sum,
+        .v0_a,
+        .v1_a,
+        .repeat_calibration,
+        .accepted
+    );
 
     // Estimate the radix error from the two calibrations
     // The division runs during the first temperature conversion and ends 24 periods after
@@ -125,6 +144,7 @@ module ft_decoder (
     assign trimmed  = CODE_AT_CAL_A + rounded + 22'(trim);
 
     // Hold calibration and publish codes
+    // READY rises with the first code only if the calibration in use passed its check.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             v0_a  <= '0;
@@ -145,7 +165,7 @@ module ft_decoder (
                 else
                     code <= 11'(trimmed);
                 valid <= 1'b1;
-                ready <= 1'b1;
+                ready <= accepted;
             end
         end
     end

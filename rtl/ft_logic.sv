@@ -18,6 +18,7 @@ module ft_logic (
     logic [3:0]  digit_index;
     logic [10:0] code;
     logic        valid, ready;
+    logic        repeat_calibration;
 
     ft_reset_sync reset_sync (
         .clk        (CLK),
@@ -31,6 +32,7 @@ module ft_logic (
         .reset_in_n (RST_N),
         .d_lo       (D_LO),
         .d_hi       (D_HI),
+        .repeat_calibration,
         .sw         (SW),
         .digit_strobe,
         .digit_index,
@@ -50,6 +52,7 @@ module ft_logic (
         .digit_cal_a,
         .digit_cal_b,
         .trim  ($signed(TRIM)),
+        .repeat_calibration,
         .code,
         .valid,
         .ready

@@ -7,6 +7,7 @@ module ft_sequencer (
     input  logic        reset_in_n,
     input  logic        d_lo,
     input  logic        d_hi,
+    input  logic        repeat_calibration,
     output logic [26:0] sw,
     output logic        digit_strobe,
     output logic [3:0]  digit_index,
@@ -69,6 +70,8 @@ module ft_sequencer (
             next_period = '0;
             if (phase == CAL_A)
                 next_phase = CAL_B;
+            else if (phase == CAL_B && repeat_calibration)
+                next_phase = CAL_A;
             else
                 next_phase = TEMP;
         end

@@ -9,6 +9,9 @@ module ft_logic_tb;
     localparam int  RUNS          = 2;
     localparam int  WAIT_LIMIT    = 300 * 27;
 
+    // The loop's copier gain error sits inside the calibration check's radix window (2^-7).
+    localparam real GAIN_ERROR = 0.005;
+
     // The expectation rounds the exact ratio while the decoder rounds its own first-order
     // estimate, so the two can differ by one LSB even when the estimate is within half an LSB.
     localparam int  TOLERANCE = 1;
@@ -101,7 +104,7 @@ module ft_logic_tb;
     task automatic configure(int index);
         real sign;
         sign         = (index == 0) ? 1.0 : -1.0;
-        gain         = 1.0 + sign * 0.015;
+        gain         = 1.0 + sign * GAIN_ERROR;
         offset[A1]   = sign * 0.005;
         offset[A2]   = -sign * 0.005;
         offset[B1]   = sign * 0.005;
