@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BUILD = ROOT / "build" / "logic"
 FAULTS = ROOT / "tests" / "faults"
+STREAM_CASES = ROOT / "tests" / "cases" / "calibration_streams.txt"
 MUTANTS = ["logic_swapped_digit_sign", "logic_weight_factor_two"]
 
 
@@ -30,22 +31,35 @@ def rtl_sources(folder):
     return sorted(str(path) for path in folder.glob("*.sv") if path.name != "ft_logic_cosim.sv")
 
 
-def simulate(rtl_folder, top, bench, work):
+def simulate(rtl_folder, top, bench, work, *plusargs):
     work.mkdir(parents=True, exist_ok=True)
     image = work / f"{top}.vvp"
     built = run(["iverilog", "-g2012", "-s", top, "-o", str(image),
                  *rtl_sources(rtl_folder), str(ROOT / "tests" / "rtl" / bench)])
     assert built.returncode == 0, built.stderr
-    return run(["vvp", "-n", str(image)], cwd=work)
+    return run(["vvp", "-n", str(image), *plusargs], cwd=work)
+
+
+def stream_case_count():
+    lines = STREAM_CASES.read_text().splitlines()
+    return sum(1 for line in lines if line.strip() and not line.startswith("#"))
 
 
 def test_logic_bench():
-    result = simulate(RTL, "ft_logic_tb", "ft_logic_tb.sv", BUILD)
+    result = simulate(RTL, "ft_logic_tb", "ft_logic_tb.sv", BUILD, f"+cases={STREAM_CASES}")
     found = figures(result.stdout)
     assert result.returncode == 0
     assert found["failures"] == 0
     assert found["checked"] >= 500
-    assert found["first_valid_us"] < 60
+    assert found["first_valid_us"] == 57.0
+
+    # every stream case ran, none rejected a good calibration or kept a broken one
+    assert found["stream_cases"] == stream_case_count()
+    assert found["stream_case_failures"] == 0
+    assert found["good_rejected"] == 0
+    assert found["broken_accepted"] == 0
+    assert found["repeats_checked"] > 0
+    assert found["codes_with_ready_low"] > 0
 
 
 def test_reset():
@@ -67,7 +81,8 @@ def test_mutant_fails_bench(mutant, tmp_path):
         applied = run(["patch", "-p1", "--batch", "-d", str(tmp_path)], stdin=stream)
     assert applied.returncode == 0, applied.stderr
 
-    result = simulate(tmp_path / "rtl", "ft_logic_tb", "ft_logic_tb.sv", tmp_path / "work")
+    result = simulate(tmp_path / "rtl", "ft_logic_tb", "ft_logic_tb.sv", tmp_path / "work",
+                      f"+cases={STREAM_CASES}")
     found = figures(result.stdout)
     assert result.returncode != 0
     assert found.get("failures", 0) > 0

@@ -9,8 +9,18 @@ module ft_logic_tb;
     localparam int  RUNS          = 2;
     localparam int  WAIT_LIMIT    = 300 * 27;
 
-    // The loop's copier gain error sits inside the calibration check's radix window (2^-7).
-    localparam real GAIN_ERROR = 0.005;
+    // The runs' copier gain error sits inside the calibration check's radix window (2^-7). The
+    // stress loops' 1.5 % lies outside it, so the check must reject them at every repeat, while
+    // the codes that follow stay within the tolerance.
+    localparam real GAIN_ERROR        = 0.005;
+    localparam real STRESS_GAIN_ERROR = 0.015;
+
+    // Stream cases from tests/cases
+    localparam int  MAX_PAIRS   = 4;
+    localparam int  CASE_CODES  = 12;
+    localparam int  CASE_LIMIT  = (10 + 27 * (2 * MAX_PAIRS + CASE_CODES + 2)) * 2;
+    localparam real FIRST_CODE_AFTER_RELEASE = 47000.0;
+    localparam real REPEAT_TIME              = 27000.0;
 
     // The expectation rounds the exact ratio while the decoder rounds its own first-order
     // estimate, so the two can differ by one LSB even when the estimate is within half an LSB.
@@ -72,6 +82,30 @@ module ft_logic_tb;
     logic  iin_was_on, valid_was_high, first_code_seen;
     realtime first_valid_time;
 
+    // Stream case state
+    logic    expect_ready = 1'b1;
+    int      code_mode = 0;
+    int      expected_first_code = 0;
+    int      case_first_code = -1;
+    realtime case_first_valid = 0.0;
+    string   override_a [MAX_PAIRS];
+    string   override_b [MAX_PAIRS];
+    string   override_t = "";
+    string   case_streams [2 * MAX_PAIRS + 1];
+    string   stream_now = "";
+    string   conversions = "";
+    int      conversion_period = 0;
+    int      count_a = 0, count_b = 0, count_t = 0;
+    logic    ioff_was_on = 1'b0;
+    int      stream_cases = 0;
+    int      stream_case_failures = 0;
+    int      good_rejected = 0;
+    int      broken_accepted = 0;
+    int      repeats_checked = 0;
+    int      codes_with_ready_low = 0;
+
+    localparam int CODES_FROM_LOOP = 0, CODES_UNCHECKED = 1, CODE_GIVEN = 2;
+
     function automatic real input_ratio(int index);
         if (index < CODES_PER_RUN)
             return 0.12 + 0.76 * ((index * 97) % CODES_PER_RUN) / (CODES_PER_RUN - 1.0);
@@ -102,9 +136,10 @@ module ft_logic_tb;
 
     // Set the mismatch of one run
     task automatic configure(int index);
-        real sign;
-        sign         = (index == 0) ? 1.0 : -1.0;
-        gain         = 1.0 + sign * GAIN_ERROR;
+        real sign, gain_error;
+        sign         = (index % 2 == 0) ? 1.0 : -1.0;
+        gain_error   = (index >= 2) ? STRESS_GAIN_ERROR : GAIN_ERROR;
+        gain         = 1.0 + sign * gain_error;
         offset[A1]   = sign * 0.005;
         offset[A2]   = -sign * 0.005;
         offset[B1]   = sign * 0.005;
@@ -160,7 +195,35 @@ module ft_logic_tb;
             end
             iin_was_on = iin_on;
 
-            // Decide from the idle copier's replica
+            // Name each conversion as it starts and pick its digit stream
+            // The first two periods sample, with IIN for a temperature conversion and I_A into
+            // B1 for calibration B.
+            if (ioff_on && !ioff_was_on) begin
+                conversion_period = 0;
+                stream_now = "";
+                if (iin_on) begin
+                    count_t++;
+                    if (count_t == 1) begin
+                        conversions = {conversions, "T"};
+                        stream_now  = override_t;
+                    end
+                end else if (ia_b) begin
+                    count_b++;
+                    conversions = {conversions, "B"};
+                    if (count_b <= MAX_PAIRS)
+                        stream_now = override_b[count_b - 1];
+                end else begin
+                    count_a++;
+                    conversions = {conversions, "A"};
+                    if (count_a <= MAX_PAIRS)
+                        stream_now = override_a[count_a - 1];
+                end
+            end else begin
+                conversion_period++;
+            end
+            ioff_was_on = ioff_on;
+
+            // Decide from the idle copier's replica, or play the case's stream
             seen_current = 0.0;
             if (rpa)
                 seen_current = replica_gain * held[A1];
@@ -168,6 +231,12 @@ module ft_logic_tb;
                 seen_current = replica_gain * held[B1];
             d_lo <= seen_current >= level_lo;
             d_hi <= seen_current >= level_hi;
+            if (stream_now.len() == 13 && conversion_period % 2 == 1 && conversion_period < 26) begin
+                int digit;
+                digit = stream_now[conversion_period / 2] - "0";
+                d_lo <= digit >= 1;
+                d_hi <= digit >= 2;
+            end
 
             // Sum each bus and memorize
             into_a = (ia_a ? i_a : 0.0) + (ib_a ? i_b : 0.0) + (i0_a ? i0_to_a : 0.0)
@@ -194,13 +263,27 @@ module ft_logic_tb;
                 failures++;
                 $display("VALID high for more than one period at %.2f us", $realtime / 1000.0);
             end
-            if (ready !== first_code_seen && !(valid === 1'b1 && !first_code_seen)) begin
+            if (ready !== (first_code_seen && expect_ready) &&
+                !(valid === 1'b1 && !first_code_seen && expect_ready)) begin
                 failures++;
-                $display("READY is %b at %.2f us, first code seen %b",
-                         ready, $realtime / 1000.0, first_code_seen);
+                if (failures <= 10)
+                    $display("READY is %b at %.2f us, first code seen %b",
+                             ready, $realtime / 1000.0, first_code_seen);
             end
 
             if (valid === 1'b1) begin
+                if (!first_code_seen) begin
+                    case_first_valid = $realtime;
+                    case_first_code  = int'(code);
+                end
+                if (!expect_ready && ready === 1'b0)
+                    codes_with_ready_low++;
+            end
+
+            if (valid === 1'b1 && code_mode != CODES_FROM_LOOP) begin
+                first_code_seen = 1'b1;
+                seen++;
+            end else if (valid === 1'b1) begin
                 if (!first_code_seen && run == 0)
                     first_valid_time = $realtime;
                 first_code_seen = 1'b1;
@@ -229,20 +312,159 @@ module ft_logic_tb;
         end
     end
 
+    // Reset the bookkeeping of a run or case
+    task automatic start_run();
+        started         = 0;
+        seen            = 0;
+        worst           = 0;
+        iin_was_on      = 1'b0;
+        valid_was_high  = 1'b0;
+        first_code_seen = 1'b0;
+        ioff_was_on     = 1'b0;
+        stream_now      = "";
+        conversions     = "";
+        count_a         = 0;
+        count_b         = 0;
+        count_t         = 0;
+        case_first_code = -1;
+        case_first_valid = 0.0;
+        trim            = 8'(trim_for(0));
+    endtask
+
+    // Play one case of tests/cases: calibration streams, the expected pairs, READY and codes
+    // A "-" in place of a stream lets the behavioural loop make that conversion's digits.
+    task automatic run_case(string name, int loop, int pairs, int ready_expected, string code_rule);
+        string   expected_conversions;
+        realtime release_time, expected_time;
+        int      periods, errors_before, case_errors;
+        logic    was_accepted;
+        string   verdict;
+
+        configure(loop);
+        start_run();
+        for (int i = 0; i < 2 * MAX_PAIRS + 1; i++)
+            if (case_streams[i] == "-")
+                case_streams[i] = "";
+        for (int i = 0; i < MAX_PAIRS; i++) begin
+            override_a[i] = case_streams[2 * i];
+            override_b[i] = case_streams[2 * i + 1];
+        end
+        override_t = case_streams[2 * MAX_PAIRS];
+        expect_ready = ready_expected != 0;
+        if (code_rule == "loop") begin
+            code_mode = CODES_FROM_LOOP;
+        end else if (code_rule == "none") begin
+            code_mode = CODES_UNCHECKED;
+        end else begin
+            code_mode = CODE_GIVEN;
+            expected_first_code = code_rule.atoi();
+        end
+        if (code_mode != CODES_FROM_LOOP)
+            trim = '0;
+        errors_before = failures;
+
+        // Reset, and release between clock edges as in the first run
+        rst_n = 1'b0;
+        #2000.0;
+        @(negedge clk);
+        rst_n   = 1'b1;
+        release_time = $realtime;
+
+        // Wait for the case's codes
+        periods = 0;
+        while (seen < CASE_CODES && periods < CASE_LIMIT) begin
+            @(posedge clk);
+            periods++;
+        end
+        @(negedge clk);
+
+        // Check the calibrations that ran, the first code's time and value
+        expected_conversions = "";
+        for (int i = 0; i < pairs; i++)
+            expected_conversions = {expected_conversions, "AB"};
+        expected_conversions = {expected_conversions, "T"};
+        if (conversions != expected_conversions) begin
+            failures++;
+            $display("case %s: conversions %s, expected %s", name, conversions, expected_conversions);
+        end
+        expected_time = release_time + FIRST_CODE_AFTER_RELEASE + REPEAT_TIME * (pairs - 1);
+        if (seen < CASE_CODES || case_first_valid != expected_time) begin
+            failures++;
+            $display("case %s: %0d codes, first at %.2f us after release, expected %.2f us", name, seen,
+                     (case_first_valid - release_time) / 1000.0, (expected_time - release_time) / 1000.0);
+        end
+        if (code_mode == CODE_GIVEN && case_first_code != expected_first_code) begin
+            failures++;
+            $display("case %s: first code %0d, expected %0d", name, case_first_code, expected_first_code);
+        end
+        if (pairs > 1)
+            repeats_checked += pairs - 1;
+
+        // Count rejections against the case's intent
+        was_accepted = (count_a == 1 && count_b == 1 && ready === 1'b1);
+        if (ready_expected != 0 && pairs == 1 && !was_accepted)
+            good_rejected++;
+        if (pairs > 1 && count_a == 1 && count_b == 1)
+            broken_accepted++;
+
+        case_errors = failures - errors_before;
+        stream_cases++;
+        if (case_errors > 0)
+            stream_case_failures++;
+        verdict = (case_errors > 0) ? "failed" : "passed";
+        $display("case %s: conversions %s, first code %0d at %.2f us after release, READY %b, %s",
+                 name, conversions, case_first_code, (case_first_valid - release_time) / 1000.0, ready,
+                 verdict);
+
+        // Clear the overrides for what follows
+        for (int i = 0; i < MAX_PAIRS; i++) begin
+            override_a[i] = "";
+            override_b[i] = "";
+        end
+        override_t   = "";
+        expect_ready = 1'b1;
+        code_mode    = CODES_FROM_LOOP;
+    endtask
+
+    // Read the cases, one a line: name, loop, pairs, READY, code rule and nine streams
+    task automatic run_cases(string path);
+        int    file, fields;
+        string line, name, code_rule;
+        string a1, b1, a2, b2, a3, b3, a4, b4, t1;
+        int    loop, pairs, ready_expected;
+
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            failures++;
+            $display("cannot read the stream cases in '%s'", path);
+            return;
+        end
+        while ($fgets(line, file)) begin
+            if (line.len() < 2 || line[0] == "#")
+                continue;
+            fields = $sscanf(line, "%s %d %d %d %s %s %s %s %s %s %s %s %s %s", name, loop, pairs,
+                             ready_expected, code_rule, a1, b1, a2, b2, a3, b3, a4, b4, t1);
+            if (fields != 14) begin
+                failures++;
+                $display("garbled case line: %s", line);
+                continue;
+            end
+            case_streams = '{a1, b1, a2, b2, a3, b3, a4, b4, t1};
+            run_case(name, loop, pairs, ready_expected, code_rule);
+        end
+        $fclose(file);
+    endtask
+
     initial begin
+        string cases_path;
+
         for (run = 0; run < RUNS; run++) begin
             int periods;
 
             // Reset and recalibrate with this run's loop
             configure(run);
-            started         = 0;
-            seen            = 0;
-            worst           = 0;
-            iin_was_on      = 1'b0;
-            valid_was_high  = 1'b0;
-            first_code_seen = 1'b0;
-            trim            = 8'(trim_for(0));
-            rst_n           = 1'b0;
+            start_run();
+            rst_n = 1'b0;
             if (run == 0)
                 #10000.0;
             else
@@ -272,9 +494,23 @@ module ft_logic_tb;
             $display("first code not within 60 us");
         end
 
+        // Play the calibration stream cases
+        if (!$value$plusargs("cases=%s", cases_path)) begin
+            failures++;
+            $display("no stream cases given (+cases=FILE)");
+        end else begin
+            run_cases(cases_path);
+        end
+
         failures += sequence_errors;
         $display("worst_exact_error_lsb = %.3f", worst_exact);
         $display("sequence_errors = %0d", sequence_errors);
+        $display("stream_cases = %0d", stream_cases);
+        $display("stream_case_failures = %0d", stream_case_failures);
+        $display("good_rejected = %0d", good_rejected);
+        $display("broken_accepted = %0d", broken_accepted);
+        $display("repeats_checked = %0d", repeats_checked);
+        $display("codes_with_ready_low = %0d", codes_with_ready_low);
         $display("checked = %0d", checked);
         $display("failures = %0d", failures);
         if (failures > 0)
