@@ -6,7 +6,7 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
 .PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop \
-  starts
+  starts calibration-windows
 
 all: logic
 
@@ -81,3 +81,12 @@ mismatch: logic layout
 # whole circuit at slow and at ss, 27 C, 1.62 V from forced starts (about 70 CPU minutes)
 starts: logic layout
 	$(SIGNOFF) run -j 4 runs/starts.toml
+
+# calibration check windows: calibration currents and copier error at the corners and crossings, the
+# currents over 30 mismatch samples at tt, slow and fast (about 70 CPU minutes), then the windows
+# against the whole bench's logs
+WHOLE_LOGS ?= $(wildcard build/signoff/*/spec/whole/*/command.log)
+
+calibration-windows: layout
+	python3 scripts/calibration_windows.py
+	python3 scripts/calibration_windows.py analyse $(WHOLE_LOGS)

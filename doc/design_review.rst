@@ -227,3 +227,29 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - make mismatch (front end with the pair and mirror array extracted, ideal conversion): the
        trim needed spreads from -71 to +63 LSB (sigma 37 LSB), trimmed error 2.49 C at the mean plus
        three sigma. With the schematic pair and mirror: -85 to +49 LSB, 1.93 C.
+   * - T3
+     - A calibration whose residue left its range gives a wrong radix and offset, and nothing
+       checked them.
+     - moderate
+     - The decoder checks both calibrations in the last period of calibration B and repeats both,
+       up to three times. When the repeats run out, codes go on and READY stays low.
+     - The logic bench plays each whole run's calibration streams and broken streams against them
+       (make test, doc/calibration_check.rst).
+   * - T7
+     - XMOFF gives 0.21 (I_A + I_B) at tt and 0.185 at slow instead of 0.25, so a calibration A
+       window of the trim range would reject every good calibration at slow.
+     - serious
+     - Windows from the circuit's own currents, copier figures and whole runs over the corners,
+       their 27 C runs, the crossings and mismatch: calibration A -24 to +216 LSB, B against A
+       12 LSB, radix 2^-7.
+     - make calibration-windows: -10.7 to +202.7 LSB, 8.25 LSB and 0.50 % needed. Every whole run's
+       calibration pair is accepted in the logic bench.
+   * - T8
+     - Calibration A streams 1211120202020 and 1212222222222 with a good calibration B pass a 5 %
+       radix window and a trim-range window.
+     - moderate
+     - The last four digits with odd steps negated must not be one sign. Raw runs of 2 or 0 are left
+       to the windows, because the slow 27 C run's good calibration A ends in 22222.
+     - The logic bench rejects 1211120202020, 1212222222222 and 2202020202020 as either calibration
+       against every whole run, and late alternations in the last four digits. A stream stuck at one
+       extreme from the fourth digit on can still pass (doc/calibration_check.rst).

@@ -4,6 +4,7 @@
 import concurrent.futures
 import json
 import os
+import random
 import re
 import subprocess
 import sys
@@ -296,6 +297,15 @@ LOG_CONDITIONS = {"tt": "tt", "tt_27": "tt", "slow": "slow", "fast": "fast", "sl
 SIGMAS = 4
 
 
+def log_name(path):
+    """A whole-bench log's run name: its corner folder for signoff's command.log, else its file name."""
+    if os.path.basename(path) == "command.log":
+        name = os.path.basename(os.path.dirname(path))
+    else:
+        name = os.path.basename(path).removesuffix(".log").removeprefix("whole_")
+    return re.sub(r"_temp_27(\.0)?$", "_27", name)
+
+
 def analyse(logs):
     found = load_results()
     windows = rtl_windows()
@@ -344,10 +354,12 @@ def analyse(logs):
     runs, misses = {}, {q: [] for q in quantities}
     for path in logs:
         streams, codes = streams_in_log(path)
-        name = os.path.basename(path).removesuffix(".log").removeprefix("whole_")
+        name = log_name(path)
+        if 0 not in streams or 1 not in streams:
+            sys.exit(f"calibration_windows: {path} has no calibration streams")
         figures = calibration_figures(streams[0], streams[1])
         condition = LOG_CONDITIONS.get(name)
-        line = (f"{os.path.basename(path)}: A {''.join(map(str, streams[0]))} B {''.join(map(str, streams[1]))}, "
+        line = (f"{name}: A {''.join(map(str, streams[0]))} B {''.join(map(str, streams[1]))}, "
                 f"cal A {figures['cal_a_lsb']:.2f} LSB, span {figures['span_lsb']:.2f} LSB, "
                 f"radix {100 * figures['radix']:.3f} %, denominator {figures['denominator']}")
         if 2 in streams and codes:
@@ -407,7 +419,7 @@ def analyse(logs):
     rejected_good, accepted_broken = 0, 0
     for path in logs:
         streams, _ = streams_in_log(path)
-        label = os.path.basename(path)
+        label = log_name(path)
         reasons = check(streams[0], streams[1], windows)
         rejected_good += bool(reasons)
         print(f"{label}: good pair {'rejected: ' + ', '.join(reasons) if reasons else 'accepted'}")
@@ -422,7 +434,7 @@ def analyse(logs):
 
     # Stick a run's stream at one extreme from each digit on: such tails pass when they move the value
     # less than the windows
-    passed, largest, largest_code = 0, 0.0, 0
+    tried, passed, largest, largest_code = 0, 0, 0.0, 0
     for path in logs:
         streams, _ = streams_in_log(path)
         truth = calibration_figures(streams[0], streams[1])
@@ -432,15 +444,42 @@ def analyse(logs):
                 for role in (0, 1):
                     pair = [list(streams[0]), list(streams[1])]
                     pair[role] = pair[role][:start] + [extreme] * (13 - start)
-                    if pair == [streams[0], streams[1]] or check(*pair, windows):
+                    if pair == [streams[0], streams[1]]:
+                        continue
+                    tried += 1
+                    if check(*pair, windows):
                         continue
                     passed += 1
                     moved = abs(calibration_figures(*pair)["span_lsb"] - truth["span_lsb"])
                     largest = max(largest, moved)
                     largest_code = max(largest_code, abs(code(*pair, streams[2]) - first))
     print(f"stuck_tails_accepted = {passed}")
+    print(f"stuck_tails_tried = {tried}")
     print(f"stuck_tail_largest_span_shift_lsb = {largest:.2f}")
     print(f"stuck_tail_largest_first_code_shift_lsb = {largest_code}")
+    print(f"in_range_longest_signed_tail = {longest_signed_tail()}")
+
+
+# Convert random inputs that stay in range, with each level up to Iref/8 off and copier errors
+# beyond the built ones, and find the longest run of one sign at a stream's end.
+def longest_signed_tail(conversions=20000):
+    generator = random.Random(1)
+    longest = 0
+    for _ in range(conversions):
+        loop = {"ia": 0.5, "ib": 0.5, "i0": 0.25 + generator.uniform(-0.005, 0.005),
+                "gain": [1 + generator.uniform(-0.01, 0.01) for _ in range(4)],
+                "offset": [generator.uniform(-0.002, 0.002) for _ in range(4)],
+                "level_lo": 0.25 + generator.uniform(-0.125, 0.125),
+                "level_hi": 0.75 + generator.uniform(-0.125, 0.125)}
+        sample = generator.uniform(0.0, 0.5)
+        signed = [(digit - 1) * (-1) ** k for k, digit in enumerate(convert((sample, sample), loop))]
+        run = 0
+        for value in reversed(signed):
+            if value == 0 or value != signed[-1]:
+                break
+            run += 1
+        longest = max(longest, run)
+    return longest
 
 
 # Streams whose residue left its range: late, stuck at the top from the fourth digit, and from the start
@@ -469,11 +508,11 @@ def write_cases(logs):
              "exhausted_stuck_high_b 0 4 0 none " + " ".join(["- 1212222222222"] * 4) + " -"]
     for path in logs:
         streams, codes = streams_in_log(path)
-        name = os.path.basename(path).removesuffix(".log").removeprefix("whole_")
+        name = log_name(path)
         if not all(number in streams for number in (0, 1, 2)) or not codes:
             sys.exit(f"calibration_windows: {path} lacks a calibration or its first code")
         good_a, good_b, first = ("".join(map(str, streams[number])) for number in (0, 1, 2))
-        lines += ["", f"# {os.path.basename(path)}: the run's own streams, then each broken stream against them",
+        lines += ["", f"# the {name} run's own streams, then each broken stream against them",
                   f"good_{name} 0 1 1 {codes[0]} {good_a} {good_b} {rest} {first}"]
         for fault, stream in BROKEN:
             lines.append(f"{fault}_a_{name} 0 2 1 loop {stream} {good_b} {rest} -")

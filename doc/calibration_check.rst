@@ -1,0 +1,208 @@
+Calibration check
+=================
+
+A calibration whose residue left its range gives a radix and an offset that are wrong by
+construction, and every later code inherits them. The decoder therefore checks both power-up
+calibrations before READY rises. The check runs during the last period of calibration B (period
+26), on the sums that include its last digit, so the sequencer can go straight on to a temperature
+conversion or back to calibration A. A normal power-up keeps its timing, with the first code at
+56.75 us after the start of a 10 us ramp in the whole bench, and 47.00 us after the release of
+RST_N in the logic bench.
+
+The rule
+--------
+
+A calibration pair is accepted only if it passes every test below. LSB here is the code's LSB, and
+V0 has 8 counts to the LSB. The constants sit in rtl/ft_calibration_check.sv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 12 38
+
+   * - Test
+     - Rejects when
+     - Bound
+     - Reason
+   * - Tail of A and of B
+     - the last four digits, with odd steps negated (the decoder's signed digits), are one sign
+     - 4 digits
+     - A residue out of range swings between the raw extremes 2 and 0, which is one sign after the
+       negation. In-range conversions never end in more than two such digits, even with each level
+       Iref/8 off and copier errors of 1 % (20,000 random conversions in the script below).
+   * - Calibration A
+     - A's value lies outside the window about its nominal r = -1/4 (code 768)
+     - -24 to +216 LSB
+     - The runs and the model need -10.7 to +202.7 LSB. 13.3 LSB is left at each end.
+   * - B against A
+     - V0 of B less V0 of A differs from one unit by more than the bound
+     - 12 LSB
+     - The runs and the model need 8.25 LSB. 3.75 LSB is left.
+   * - Radix
+     - the radix error (numerator over denominator) reaches the bound
+     - 2^-7 (0.78 %)
+     - The runs and the model need 0.50 %. 0.28 % is left. The test is strict, so a zero
+       denominator, which would saturate the divider, always fails.
+
+Raw runs of 2 or of 0 are not a fault on their own. The residue can stay in range near its fixed
+points S = 5/6 Iref (raw 2, 2, 2, ...) and S = 1/6 Iref (raw 0, 0, 0, ...), and calibration A of
+the slow 27 C run converted correctly (code 769 against an ideal 770.03) with a stream that ends in
+22222. A test on raw tails would reject that run, and its repeats would fail the same way. Such
+tails are left to the windows, which catch the stream 1212222222222 as calibration A by its value
+(-42.6 LSB, and 73 to 183 LSB between B and A).
+
+Repeats
+-------
+
+A failed check converts both calibrations again, which costs exactly their two conversions
+(27 us), up to three repeats. A fault that survives three fresh calibration pairs is not a power-up
+transient, and more repeats would only delay the first code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibration pairs
+     - First code after the start of a 10 us ramp
+     - READY
+   * - 1 (accepted)
+     - 56.75 us
+     - rises with the first code
+   * - 2 or 3 (accepted)
+     - 83.75 or 110.75 us
+     - rises with the first code
+   * - 4 (none accepted)
+     - 137.75 us
+     - stays low until the next reset
+
+When the repeats run out, the sequencer goes on to temperature conversions with the last
+calibration. VALID pulses and codes continue, and READY stays low until RST_N is asserted again.
+
+Where the windows come from
+---------------------------
+
+The windows come from the offsets and gains that the built circuit has, not from the trim range.
+XMOFF, a single narrow device, sinks 0.210 (I_A + I_B) at tt and 0.185 at slow instead of 0.25, so
+calibration A decodes 90 LSB above its nominal value at tt and 138 LSB at slow. A window of the trim
+range would reject every good calibration at slow.
+
+``python3 scripts/calibration_windows.py`` runs two benches at each condition, with the pair, the
+copiers and the mirror array extracted:
+
+* benches/calibration_currents.py, the front end and mirror array at DC with their outputs at the
+  bus voltage, gives I_A, I_B, I0, ICAL and IOFF, also over 30 fixed-seed mismatch samples at tt,
+  slow and fast.
+* benches/copier_error.sp gives the copier's gain and offset against held current.
+
+The conditions are the three corners, the 27 C runs of slow and fast, the crossings ss -40 C
+1.62 V, ff 125 C 1.62 V, ss 125 C 1.62 V, ff -40 C 1.98 V, and the passives set against the
+transistors (ff 125 C 1.98 V with res and cap high, ss -40 C 1.62 V with res and cap low). A
+behavioural loop on the sequencer's schedule converts both calibrations from those currents and
+copier figures, and the decoder's own arithmetic decodes them.
+
+``python3 scripts/calibration_windows.py analyse LOG...`` then reads the whole bench's logs
+(command.log of a whole run, or a copy of it) and decodes their streams:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole run
+     - Calibration A, B
+     - Cal A (LSB)
+     - B against A (LSB)
+     - Radix
+     - Run less model, cal A and radix
+   * - tt (and its 27 C run)
+     - 1222210121121, 2022210111110
+     - +89.75
+     - -1.88
+     - -0.123 %
+     - +8.25 LSB, -0.180 %
+   * - slow, low forced start
+     - 1101100001210, 2021101211221
+     - +138.38
+     - +1.88
+     - +0.104 %
+     - +6.00 LSB, +0.062 %
+   * - fast
+     - 1210011122100, 2011211100012
+     - +33.12
+     - -2.50
+     - -0.158 %
+     - +4.62 LSB, -0.215 %
+   * - slow at 27 C
+     - 1221110122222, 2021111221012
+     - +121.38
+     - +4.25
+     - +0.272 %
+     - +11.12 LSB, +0.264 %
+   * - fast at 27 C
+     - 1210110122101, 2010122111001
+     - +57.25
+     - -1.50
+     - -0.097 %
+     - +4.00 LSB, -0.178 %
+
+The model's copier gain errors are only -0.06 to +0.09 %, while the runs show radix errors of
+-0.16 to +0.27 %, so most of the loop's radix error does not come from the copier's DC gain. The
+cause was not traced. Each bound is therefore built as follows:
+
+* Every condition with a whole run is expected at its run's figures. Every other condition is
+  expected at its model figures moved by the largest model misses of the runs in either direction
+  (+4.0 to +11.1 LSB of calibration A, -3.4 to +4.1 LSB of B against A, -0.215 to +0.264 % of
+  radix).
+* Copier mismatch moves every copier's offset by 13.5 nA and its gain by 0.14 % either way, the
+  whole spread of the copier error over 30 samples in make mismatch (-1.6 to -15.1 nA). This moves
+  calibration A by -8.4 to +8.3 LSB, B against A by -2.6 to +2.8 LSB and the radix by ±0.15 %.
+* Mismatch of the currents moves calibration A with a sigma of 10.8 LSB at tt, 13.3 LSB at slow and
+  8.9 LSB at fast (30 samples each), and each condition takes four sigma of the corner with its
+  process. Mismatch moves B against A and the radix by less than 0.3 LSB and 0.01 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Set by
+     - Needed
+     - Window
+   * - Calibration A, low
+     - fast at 125 C (+33.1 LSB), copier -8.4, four sigma -35.4
+     - -10.7 LSB
+     - -24 LSB
+   * - Calibration A, high
+     - ss -40 C 1.62 V (model +130.3, miss +11.1), copier +8.3, four sigma +53.1
+     - +202.7 LSB
+     - +216 LSB
+   * - B against A
+     - ff -40 C 1.98 V (model +1.4, miss +4.1), copier +2.8
+     - 8.25 LSB
+     - 12 LSB
+   * - Radix
+     - ff -40 C 1.98 V (model +0.091 %, miss +0.264 %), copier +0.146 %
+     - 0.50 %
+     - 0.78 %
+
+Every good calibration pair of the runs above is accepted. Each of the streams 1211120202020,
+1212222222222 and 2202020202020, as calibration A with each run's calibration B and as calibration
+B with each run's calibration A, is rejected, most by several tests.
+
+What the check lets through
+---------------------------
+
+A stream that sticks at one extreme late in a conversion looks like a residue near a fixed point,
+and the windows catch it only if it moves the value far enough. The script sticks each run's
+calibration A or B at 0 or at 2 from every digit on. 183 of the 276 pairs pass, and the largest
+shift among them moves B against A by 13.5 LSB and the run's first code by 14 LSB. Eight of them move the first code
+by more than 5 LSB, all stuck from the fourth to the eighth digit.
+
+The copier mismatch spread comes from a make mismatch run on the copier schematic before the front
+end was resized, and the whole circuit has not been run at the crossings, so the crossings' radix
+errors are the model's plus the largest miss seen at the corners.
+
+Rerunning
+---------
+
+``make calibration-windows`` runs the benches (about 70 CPU minutes, two at a time) and then the
+analysis on the whole bench logs under build/signoff. ``python3 scripts/calibration_windows.py
+cases LOG...`` writes tests/cases/calibration_streams.txt, which the logic bench plays: each run's
+own streams, which must be accepted with the run's first code, each broken stream against them,
+late alternations in the last four digits, the loops' own calibrations, stress loops with a 1.5 %
+gain error and broken streams at every repeat.

@@ -64,6 +64,7 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 | `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
 | `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
+| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs and the crossings, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the whole bench's calibration streams | windows needed: calibration A -10.7 to +202.7 LSB about its nominal value, B against A 8.25 LSB, radix 0.50 %, against -24 to +216 LSB, 12 LSB and 0.78 % in the logic (doc/calibration_check.rst) |
 | `make crossings`: each block's shortest bench at the crossings, every cell from its schematic (the mirror array's schematic has carried no wire estimates since it was drawn), committed with 9a893e7, before the script took the drawn cells extracted | doc/crossings.rst |
 
 One whole-circuit run (57 us, about 600 devices and the logic) took 13.7 CPU minutes at tt while four to
@@ -104,7 +105,7 @@ extraction now gives the wiring and LVS refuses ideal capacitors.
 | TRIM[7:0] | input | one-point trim, a signed number of LSB (-128 to +127) added to every code |
 | CODE[10:0] | output | calibrated temperature code |
 | VALID | output | high for one CLK period when CODE is new |
-| READY | output | high once the power-up calibration is done |
+| READY | output | high once a power-up calibration has passed its check |
 
 The temperature is read from a code through the nominal transfer T(code), a cubic fitted at typical
 from the transistor front end. It is kept in benches/transfer.json, which scripts/fit_transfer.py writes
@@ -119,6 +120,14 @@ exactly I_A + I_B. That difference is the decoder's scale, so unit mismatch in t
 cannot enter the radix estimate. The first digit of each calibration is forced. The decoder accumulates
 the radix-2 value V0 and its first-order radix term V1 as the digits arrive, and every temperature code
 is r0 = V0 - delta V1 + kappa, with delta and kappa from the two calibrations.
+
+The decoder checks both calibrations in the last period of calibration B, before READY can rise. A
+pair is converted again if either stream ends in four signed digits of one sign, the mark of a residue
+that left its range, or if calibration A, B against A or the radix error falls outside windows taken
+from the circuit's own offsets and gains. Each repeat costs the two calibration conversions (27 us),
+and there are at most three. If no pair passes, temperature conversions start with the last
+calibration, and READY stays low until the next reset. doc/calibration_check.rst gives the rule and
+where each window comes from.
 
 Every copier starts each conversion from its bias point. Pair A is precharged while pair B samples
 the input, B2 in period 25 while B1's replica makes the last digit, and B1 in period 26. During the
@@ -158,8 +167,8 @@ Run the tests:
 runs `signoff run` on every configuration in signoff/ on all cores, and then the project's own tests
 (`make test`).
 
-Longer runs are make targets whose results are recorded above: `make recovery`, `make mismatch` and
-`make crossings`. `make blocks CORNER=slow` runs the block benches outside sign-off, with the copier
+Longer runs are make targets whose results are recorded above: `make recovery`, `make mismatch`,
+`make crossings` and `make calibration-windows`. `make blocks CORNER=slow` runs the block benches outside sign-off, with the copier
 headroom on the schematic.
 
 ## Sign-off and open items
