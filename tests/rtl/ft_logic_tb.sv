@@ -426,6 +426,24 @@ module ft_logic_tb;
         code_mode    = CODES_FROM_LOOP;
     endtask
 
+    function automatic logic streams_readable();
+        string stream;
+        logic  readable;
+        readable = 1'b1;
+        for (int i = 0; i < 2 * MAX_PAIRS + 1; i++) begin
+            stream = case_streams[i];
+            if (stream != "-") begin
+                if (stream.len() != 13)
+                    readable = 1'b0;
+                else
+                    for (int k = 0; k < 13; k++)
+                        if (stream[k] < "0" || stream[k] > "2")
+                            readable = 1'b0;
+            end
+        end
+        return readable;
+    endfunction
+
     // Read the cases, one a line: name, loop, pairs, READY, code rule and nine streams
     task automatic run_cases(string path);
         int    file, fields;
@@ -450,6 +468,11 @@ module ft_logic_tb;
                 continue;
             end
             case_streams = '{a1, b1, a2, b2, a3, b3, a4, b4, t1};
+            if (!streams_readable()) begin
+                failures++;
+                $display("case %s: a stream is neither - nor 13 digits of 0 to 2", name);
+                continue;
+            end
             run_case(name, loop, pairs, ready_expected, code_rule);
         end
         $fclose(file);
