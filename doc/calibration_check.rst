@@ -116,7 +116,7 @@ copier figures, and the decoder's own arithmetic decodes them.
      - -1.88
      - -0.123 %
      - +8.25 LSB, -0.180 %
-   * - slow, low forced start
+   * - slow (and from the low forced start)
      - 1101100001210, 2021101211221
      - +138.38
      - +1.88
@@ -189,9 +189,10 @@ What the check lets through
 
 A stream that sticks at one extreme late in a conversion looks like a residue near a fixed point,
 and the windows catch it only if it moves the value far enough. The script sticks each run's
-calibration A or B at 0 or at 2 from every digit on. 183 of the 276 pairs pass, and the largest
-shift among them moves B against A by 13.5 LSB and the run's first code by 14 LSB. Eight of them move the first code
-by more than 5 LSB, all stuck from the fourth to the eighth digit.
+calibration A or B at 0 or at 2 from every digit on. Over the five distinct runs, 148 of the 229
+pairs pass, and the largest shift among them moves B against A by 13.5 LSB and the run's first
+code by 14 LSB. Eight of them move the first code by more than 5 LSB, all stuck from the fourth to
+the eighth digit.
 
 The copier mismatch spread comes from a make mismatch run on the copier schematic before the front
 end was resized, and the whole circuit has not been run at the crossings, so the crossings' radix

@@ -435,8 +435,11 @@ def analyse(logs):
     # Stick a run's stream at one extreme from each digit on: such tails pass when they move the value
     # less than the windows
     tried, passed, largest, largest_code = 0, 0, 0.0, 0
+    distinct = {}
     for path in logs:
         streams, _ = streams_in_log(path)
+        distinct[tuple(tuple(streams[number]) for number in (0, 1, 2))] = streams
+    for streams in distinct.values():
         truth = calibration_figures(streams[0], streams[1])
         first = code(streams[0], streams[1], streams[2])
         for start in range(1, 13):
