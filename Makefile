@@ -6,7 +6,7 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
 .PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop \
-  starts crossings-whole
+  starts crossings-whole calibration-windows
 
 all: logic
 
@@ -89,3 +89,12 @@ build/logic/ft_logic_unknown_start.vvp: $(LOGIC_SOURCES) tests/cases/ft_logic_un
 # whole circuit at ss and ff, -40, 27 and 125 C and 1.62 V (about 100 CPU minutes)
 crossings-whole: logic layout
 	$(SIGNOFF) run -j 6 runs/crossings_whole.toml
+
+# calibration check windows: calibration currents and copier error at the corners and crossings, the
+# currents over 30 mismatch samples at tt, slow and fast (about 70 CPU minutes), then the windows
+# against the whole bench's logs
+WHOLE_LOGS ?= $(wildcard build/signoff/*/spec/whole/*/command.log)
+
+calibration-windows: layout
+	python3 scripts/calibration_windows.py
+	python3 scripts/calibration_windows.py analyse $(WHOLE_LOGS)
