@@ -59,7 +59,7 @@ def main():
     # Report the states at the release, at the end of the bias wait and after calibration A's sample
     vdd = float(env["SIGNOFF_VDD"])
     times = table["time"]
-    first_sample = measure.crossings(times, table["v(ioff_on)"], vdd / 2)
+    first_sample = [t for t in measure.crossings(times, table["v(ioff_on)"], vdd / 2) if t > whole.RELEASE]
     if not first_sample:
         sys.exit(f"{label}: calibration A never sampled")
     moments = {

@@ -187,7 +187,8 @@ def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp")
     threshold = vdd / 2
 
     # codes at each VALID pulse
-    rises = measure.crossings(times, table["v(valid)"], threshold)
+    # Before RST_N is released the logic's outputs mean nothing, so edges there are left out.
+    rises = [t for t in measure.crossings(times, table["v(valid)"], threshold) if t > RELEASE]
     if not rises:
         sys.exit(f"{label}: no VALID pulse, one conversion expected")
     codes = []
@@ -197,7 +198,7 @@ def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp")
         print(f"{label}: code {code} at {rise * 1e6:.2f} us, {measure.temperature(code, transfer):.2f} C")
 
     # diagnostic: raw digit streams of every conversion
-    starts = measure.crossings(times, table["v(ioff_on)"], threshold)
+    starts = [t for t in measure.crossings(times, table["v(ioff_on)"], threshold) if t > RELEASE]
     clock_rises = measure.crossings(times, table["v(clk)"], threshold)
     for number, start in enumerate(starts):
         edges = [edge for edge in clock_rises if edge > start - PERIOD / 4][:27]

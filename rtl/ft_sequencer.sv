@@ -171,6 +171,11 @@ module ft_sequencer (
             planned.mem_b2 = second;
             planned.rec_a  = 1'b1;
             planned.rec_b  = 1'b1;
+
+            // Run B1's replica while B2 regulates, as in a sampling period
+            // The replica line is a diode that floats without current, so without this it would
+            // hold whatever the power-up left until calibration A's first replica period.
+            planned.rpb    = second;
         end
 
         // Dump every idle source
