@@ -1,11 +1,12 @@
 Crossing runs
 =============
 
-Each block's shortest bench was run on the schematic at the crossings of process, supply and
+Each block's shortest bench was run at the crossings of process, supply and
 temperature that the operating ranges allow, and with the passives set against the transistors.
 ``make crossings`` (scripts/crossings.py) made this page, and ``python3 scripts/crossings.py BENCH``
 reruns one bench and keeps the others' last results; the figures are printed as the benches
-print them, and a cell reads "failed" where the run failed.
+print them, and a cell reads "failed" where the run failed. The pair, the mirror array and the copiers
+are simulated from their extracted layouts (capacitance only), the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +41,9 @@ print them, and a cell reads "failed" where the run failed.
      - ptat_pm_deg 70.15, ctat_pm_deg 69.31
      - ptat_pm_deg 71.88, ctat_pm_deg 67.56
      - ptat_pm_deg 73.74, ctat_pm_deg 69.75
-     - ptat_pm_deg 68.71, ctat_pm_deg 60.64
-     - ptat_pm_deg 79.01, ctat_pm_deg 73.88
-     - ptat_pm_deg 59.97, ctat_pm_deg 58.02
+     - ptat_pm_deg 68.7, ctat_pm_deg 60.64
+     - ptat_pm_deg 79, ctat_pm_deg 73.88
+     - ptat_pm_deg 59.96, ctat_pm_deg 58.02
    * - mirror_dc (mirror array)
      - iref_ua 9.333
      - iref_ua 9.73
@@ -51,12 +52,12 @@ print them, and a cell reads "failed" where the run failed.
      - iref_ua 9.745
      - iref_ua 9.333
    * - copier_loop (copier)
-     - pm_deg 60.55
-     - pm_deg 53.14
-     - pm_deg 51.75
-     - pm_deg 63.73
-     - pm_deg 55.2
-     - pm_deg 57.17
+     - pm_deg 58.79
+     - pm_deg 52.59
+     - pm_deg 51.14
+     - pm_deg 62.6
+     - pm_deg 54.76
+     - pm_deg 55.51
    * - decision (replica and comparators)
      - decision_errors 0
      - decision_errors 0

@@ -245,7 +245,36 @@ Decisions under mismatch, attempt 3 of 3
    high where a run of the same deck before had the low one alone), fell into the alternating stream
    2202020202020 and READY never rose, while tt and fast converted. The same deck had converted
    correctly at slow in an earlier run (code 205). That decision may sit close to a level at slow, but
-   this was not shown. The cause was not traced in time, and the copier went back to its earlier design (d46cc2e). Not kept.
+   this was not shown. The cause was not traced in time, and the copier went back to its earlier design (d46cc2e). Not kept. The same
+   stream later stopped the uncascoded copier at ss, 27 C, 1.62 V in one CI run (see No code at ss,
+   27 C, 1.62 V in one CI run), so the copier is not shown to have caused it.
+
+Power-up
+--------
+
+No code at ss, 27 C, 1.62 V in one CI run
+   In the CI run of 1f2edce the whole bench at ss, 27 C and 1.62 V gave no VALID. Calibration A
+   streamed 2202020202020 from its first digit, while two reruns of the same deck converted (769
+   against an ideal 770.03) and left the CI run's waveform 1 ns after the start, when the logic's
+   first outputs reach the bridges. Two start-dependent paths were found, and neither was shown to
+   have caused that stream. First, the logic: its flip-flops reset on the falling edge of RST_N,
+   and a simulation that starts with RST_N already low sees none, so in Icarus every output stays
+   unknown until the first clock edge (76 unknown output bits in the reset test on that RTL). The
+   logic's clock comes through the clock buffer, which switches only once the ramping supply passes
+   about 0.85 V, so the bridges could hold every switch at half the supply for about 5 us. The
+   sequencer and the top level now force the switches to their dumps and CODE, VALID and READY low
+   from the level of RST_N. Second, the replica line: no replica conducted during the bias wait, so
+   REP, a diode node without current, kept what the power-up left until calibration A's first
+   replica period (0.056 to 0.058 V after the forced starts below, 0.169 to 0.176 V after unknown
+   logic outputs), so that period started from a different replica line in each start. B1's replica
+   now runs during the wait in every period in which B2 regulates, as it does while sampling.
+   make starts ran the whole circuit at slow and at ss, 27 C, 1.62 V from three starts before the
+   replica change: every memory gate held at ground with both latches low, every gate at VDD with
+   both latches high, and logic outputs unknown until the first clock edge. All six gave the normal
+   start's digit streams and codes (205 and 769), and at the end of the bias wait the memory gates,
+   drains, buses and latches were equal to the millivolt in every start. The CI stream was not
+   reproduced. The decoder now checks both calibrations and repeats them (doc/calibration_check.rst),
+   so such a stream costs 27 us instead of every code until the next reset.
 
 Layout
 ------
