@@ -227,6 +227,44 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - make mismatch (front end with the pair and mirror array extracted, ideal conversion): the
        trim needed spreads from -71 to +63 LSB (sigma 37 LSB), trimmed error 2.49 C at the mean plus
        three sigma. With the schematic pair and mirror: -85 to +49 LSB, 1.93 C.
+
+Third round
+-----------
+
+The drawn core was reviewed as landed, by reading its netlists, benches, logic and CI, by a
+clean-clone CI run, by reruns of single whole-circuit decks and of their first 2 us, and by an audit
+of the noise bench. Its next plan was then reviewed by reading and arithmetic, with a behavioural
+model of the sequencer's schedule. The rows T5, T6 and T9 belong to the noise work and are not
+covered yet. Runs are named as in the second round, with the pair, the copiers and the mirror array
+extracted unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 28 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, now
+   * - T1
+     - In one CI run the whole circuit at ss, 27 C, 1.62 V gave no code: calibration A streamed
+       2202020202020 from its first digit, while reruns of the same deck converted.
+     - serious
+     - The logic forces its switches to their dumps and CODE, VALID and READY low from the level of
+       RST_N, so its outputs are defined from time zero. B1's replica runs during the bias wait, so
+       the replica line is defined before calibration A (doc/failures.rst, Power-up).
+     - reset_tb checks every output before the first clock edge with RST_N low from time zero (make
+       test). make starts: the whole circuit at slow and at ss, 27 C, 1.62 V with every memory gate
+       held at either rail, both latches forced either way, and logic outputs unknown until the
+       first clock edge (README).
+   * - T2
+     - The main figure was held at tt, slow and fast only, and the 27 C runs fed a listed row.
+     - serious
+     - The project row main_room holds conversion_error_c within 0.5 C at 27 C on every corner, on
+       the runs that model_agreement makes.
+     - CI run (main_room). make crossings-whole: the whole circuit at ss and ff, at -40, 27 and
+       125 C and 1.62 V (doc/crossings.rst).
    * - T3
      - A calibration whose residue left its range gives a wrong radix and offset, and nothing
        checked them.
@@ -235,6 +273,11 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
        up to three times. When the repeats run out, codes go on and READY stays low.
      - The logic bench plays each whole run's calibration streams and broken streams against them
        (make test, doc/calibration_check.rst).
+   * - T4
+     - make main failed on a fresh clone, because it built the logic but not the drawn cells.
+     - moderate
+     - make main builds the layout first.
+     - make main on a fresh clone (README).
    * - T7
      - XMOFF gives 0.21 (I_A + I_B) at tt and 0.185 at slow instead of 0.25, so a calibration A
        window of the trim range would reject every good calibration at slow.
