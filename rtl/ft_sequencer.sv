@@ -165,17 +165,19 @@ module ft_sequencer (
             // The gates float to VDD while the supply ramps, and the amplifiers slew too slowly
             // to bring them back within the first calibration period. One copier of each pair
             // regulates its own bus in each period, with every source dumped.
-            planned.mem_a1 = !second;
-            planned.mem_b1 = !second;
-            planned.mem_a2 = second;
-            planned.mem_b2 = second;
+            planned.mem_a1 = second;
+            planned.mem_b1 = second;
+            planned.mem_a2 = !second;
+            planned.mem_b2 = !second;
             planned.rec_a  = 1'b1;
             planned.rec_b  = 1'b1;
 
-            // Run B1's replica while B2 regulates, as in a sampling period
-            // The replica line is a diode that floats without current, so without this it would
-            // hold whatever the power-up left until calibration A's first replica period.
-            planned.rpb    = second;
+            // Run B1's replica while B2 regulates
+            // The replica line is a diode that floats without current, so it would otherwise hold
+            // whatever the power-up left. The wait ends as a conversion does (periods 25 and 26),
+            // so calibration A starts from the same replica and comparator states as every later
+            // conversion.
+            planned.rpb    = !second;
         end
 
         // Dump every idle source
