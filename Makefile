@@ -23,10 +23,11 @@ test: logic
 
 # main job: the whole circuit at typical
 # signoff sim exits non-zero while rows such as model_agreement wait for the model, so the
-# printed codes decide the result
+# printed codes decide the result. Only the 27 C run is asked for, because tt is at 27 C and the
+# corner's own run would repeat it.
 main: logic layout
-	-$(SIGNOFF) sim $(CONFIG) whole --corner tt
-	grep -h '^whole: code' build/signoff/foytherm.sim.whole/spec/whole/tt/command.log
+	-$(SIGNOFF) sim $(CONFIG) whole --corner tt --at temp=27
+	grep -h '^whole: code' build/signoff/foytherm.sim.whole/spec/whole/tt_temp_27*/command.log
 
 # sign-off run, every bench at every corner
 signoff: logic

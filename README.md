@@ -113,7 +113,9 @@ from the accuracy bench (`make transfer`). The benches and this page read it fro
 
 ## Operation
 
-After RST_N is released, the sequencer waits ten periods for the bias, then converts two calibration
+While RST_N is low, the logic holds every current source on its dump and CODE, VALID and READY low,
+from the level of RST_N alone, so its outputs are defined from the first instant of power-up. After
+RST_N is released, the sequencer waits ten periods for the bias, then converts two calibration
 inputs and starts temperature conversions, 27 periods each. Both calibrations sample the 3 Iref/8 input,
 and the second adds the reference halves I_A and I_B during sampling, so the two sampled sums differ by
 exactly I_A + I_B. That difference is the decoder's scale, so unit mismatch in the calibration input
@@ -130,7 +132,10 @@ calibration, and READY stays low until the next reset. doc/calibration_check.rst
 where each window comes from.
 
 Every copier starts each conversion from its bias point. Pair A is precharged while pair B samples
-the input, B2 in period 25 while B1's replica makes the last digit, and B1 in period 26. During the
+the input, B2 in period 25 while B1's replica makes the last digit, and B1 in period 26. The bias wait
+precharges both pairs in turn with every source dumped, runs B1's replica while B2 regulates, and
+ends with the two periods of a conversion's end, so calibration A starts from the same memory gates,
+replica line and comparator states as every later conversion, whatever the power-up left behind. During the
 first half of a precharge period a recovery sink of three more output-sink units pulls a gate that an
 out-of-range residue left off back at four times the output sink's slew rate, so one conversion out of
 range does not corrupt the next.
@@ -168,13 +173,16 @@ runs `signoff run` on every configuration in signoff/ on all cores, and then the
 (`make test`).
 
 Longer runs are make targets whose results are recorded above: `make recovery`, `make mismatch`,
-`make crossings` and `make calibration-windows`. `make blocks CORNER=slow` runs the block benches outside sign-off, with the copier
-headroom on the schematic.
+`make mismatch-loop`, `make starts`, `make crossings`, `make crossings-whole` and
+`make calibration-windows`. Their configurations are in runs/, which CI does not take.
+`make blocks CORNER=slow` runs the block benches outside sign-off, with the copier headroom on the
+schematic.
 
 ## Sign-off and open items
 
 `signoff run signoff/foytherm.toml` judges every row of the specification at the tt, slow and fast
-corners, and signoff/ft_pnp_pair.toml and signoff/ft_copier.toml judge the drawn cells. Rows that are not met yet, and every cell layout and fault that is not built yet, are listed
+corners, and signoff/ft_pnp_pair.toml, signoff/ft_copier.toml and signoff/ft_mirror.toml judge the
+drawn cells. Rows that are not met yet, and every cell layout and fault that is not built yet, are listed
 with their reasons in signoff/pending, which CI prints. Such a run ends in `SIGNOFF OPEN`, which is
 not a sign-off.
 
