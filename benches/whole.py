@@ -186,18 +186,7 @@ def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp")
     times = table["time"]
     threshold = vdd / 2
 
-    # codes at each VALID pulse
-    # Before RST_N is released the logic's outputs mean nothing, so edges there are left out.
-    rises = [t for t in measure.crossings(times, table["v(valid)"], threshold) if t > RELEASE]
-    if not rises:
-        sys.exit(f"{label}: no VALID pulse, one conversion expected")
-    codes = []
-    for rise in rises:
-        code = measure.bus_value(times, [table[f"v({bit})"] for bit in CODE_BITS], rise + PERIOD / 4, threshold)
-        codes.append(code)
-        print(f"{label}: code {code} at {rise * 1e6:.2f} us, {measure.temperature(code, transfer):.2f} C")
-
-    # diagnostic: raw digit streams of every conversion
+    # raw digit streams of every conversion, printed first so that a run with no code still shows them
     starts = [t for t in measure.crossings(times, table["v(ioff_on)"], threshold) if t > RELEASE]
     clock_rises = measure.crossings(times, table["v(clk)"], threshold)
     for number, start in enumerate(starts):
@@ -211,6 +200,17 @@ def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp")
                           + (measure.value_at(times, table["v(dhi)"], t) > threshold))
         print(f"{label}: conversion {number} digits {''.join(map(str, digits))}, "
               f"raw r0 {measure.rsd_value(digits):+.5f}")
+
+    # codes at each VALID pulse
+    # Before RST_N is released the logic's outputs mean nothing, so edges there are left out.
+    rises = [t for t in measure.crossings(times, table["v(valid)"], threshold) if t > RELEASE]
+    if not rises:
+        sys.exit(f"{label}: no VALID pulse, one conversion expected")
+    codes = []
+    for rise in rises:
+        code = measure.bus_value(times, [table[f"v({bit})"] for bit in CODE_BITS], rise + PERIOD / 4, threshold)
+        codes.append(code)
+        print(f"{label}: code {code} at {rise * 1e6:.2f} us, {measure.temperature(code, transfer):.2f} C")
 
     # figures
     # The supply current is averaged over the conversion that ends at the first VALID.

@@ -31,8 +31,8 @@ module ft_calibration_check (
     // calibration B against A less one unit, both in LSB, and the radix error as a power of two
     localparam int CAL_A_LOW_LSB  = -24;
     localparam int CAL_A_HIGH_LSB = 216;
-    localparam int SPAN_LIMIT_LSB = 12;
-    localparam int RADIX_SHIFT    = 7;
+    localparam int SPAN_LIMIT_LSB = 32;
+    localparam int RADIX_SHIFT    = 6;
 
     // Windows in V0 counts, 8 to the LSB, with calibration A nominally at -2048
     localparam logic signed [15:0] CAL_A_LOW  = 16'(-2048 + 8 * CAL_A_LOW_LSB);

@@ -17,7 +17,8 @@ DRAWN = ["ft_pnp_pair", "ft_mirror", "ft_copier"]
 JOBS = 2
 SAMPLES = 30
 
-# Corners, their 27 C runs, the crossings, and passives against transistors
+# Corners, their 27 C runs, the crossings, passives against transistors, and the conditions of
+# make crossings-whole
 CONDITIONS = [
     ("tt", "tt", 1.8, 27, None),
     ("slow", "ss", 1.62, -40, "high"),
@@ -30,6 +31,10 @@ CONDITIONS = [
     ("ff_cold_high", "ff", 1.98, -40, None),
     ("ff_hot_high_passives_high", "ff", 1.98, 125, "high"),
     ("ss_cold_low_passives_low", "ss", 1.62, -40, "low"),
+    ("ss_hot", "ss", 1.62, 125, "high"),
+    ("ff_cold", "ff", 1.62, -40, "low"),
+    ("ff_room", "ff", 1.62, 27, "low"),
+    ("ff_hot", "ff", 1.62, 125, "low"),
 ]
 
 BENCHES = {
@@ -293,7 +298,9 @@ def check(stream_a, stream_b, windows):
 
 # whole-circuit logs and the conditions that they ran at
 LOG_CONDITIONS = {"tt": "tt", "tt_27": "tt", "slow": "slow", "fast": "fast", "slow_27": "slow_27",
-                  "fast_27": "fast_27", "slow_forced_low_start": "slow", "slow_forced_high_start": "slow"}
+                  "fast_27": "fast_27", "slow_forced_low_start": "slow", "slow_forced_high_start": "slow",
+                  "ss_cold": "slow", "ss_room": "slow_27", "ss_hot": "ss_hot", "ff_cold": "ff_cold",
+                  "ff_room": "ff_room", "ff_hot": "ff_hot"}
 SIGMAS = 4
 
 
@@ -470,7 +477,7 @@ def longest_signed_tail(conversions=20000):
     longest = 0
     for _ in range(conversions):
         loop = {"ia": 0.5, "ib": 0.5, "i0": 0.25 + generator.uniform(-0.005, 0.005),
-                "gain": [1 + generator.uniform(-0.01, 0.01) for _ in range(4)],
+                "gain": [1 + generator.uniform(-0.02, 0.02) for _ in range(4)],
                 "offset": [generator.uniform(-0.002, 0.002) for _ in range(4)],
                 "level_lo": 0.25 + generator.uniform(-0.125, 0.125),
                 "level_hi": 0.75 + generator.uniform(-0.125, 0.125)}

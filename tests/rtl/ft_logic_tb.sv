@@ -9,11 +9,11 @@ module ft_logic_tb;
     localparam int  RUNS          = 2;
     localparam int  WAIT_LIMIT    = 300 * 27;
 
-    // The runs' copier gain error sits inside the calibration check's radix window (2^-7). The
-    // stress loops' 1.5 % lies outside it, so the check must reject them at every repeat, while
+    // The runs' copier gain error sits inside the calibration check's radix window (2^-6). The
+    // stress loops' 2 % lies outside it, so the check must reject them at every repeat, while
     // the codes that follow stay within the tolerance.
-    localparam real GAIN_ERROR        = 0.005;
-    localparam real STRESS_GAIN_ERROR = 0.015;
+    localparam real GAIN_ERROR        = 0.010;
+    localparam real STRESS_GAIN_ERROR = 0.020;
 
     // Stream cases from tests/cases
     localparam int  MAX_PAIRS   = 4;
