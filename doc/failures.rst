@@ -276,6 +276,15 @@ No code at ss, 27 C, 1.62 V in one CI run
    reproduced. The decoder now checks both calibrations and repeats them (doc/calibration_check.rst),
    so such a stream costs 27 us instead of every code until the next reset.
 
+Calibration check rejecting a good calibration at ss, 125 C, 1.62 V
+   The first windows of the calibration check (radix error below 2^-7, calibration B within 12 LSB
+   of A plus one unit) came from the corners' whole runs and a model of the other conditions. make
+   crossings-whole then gave no code at ss, 125 C, 1.62 V: the radix error there is 1.11 % and B
+   against A 17.8 LSB, so the check repeated the calibration, and calibration A's second stream
+   (1221012111011) matched the first to 0.13 LSB. The copier error bench gives a gain error of only
+   -0.07 % at that condition, so the cause is not the copier's DC gain, and it was not traced. The
+   windows are now 2^-6 and 32 LSB, from the runs of make crossings-whole (doc/calibration_check.rst).
+
 Layout
 ------
 
