@@ -7,6 +7,7 @@ temperature that the operating ranges allow, and with the passives set against t
 reruns one bench and keeps the others' last results; the figures are printed as the benches
 print them, and a cell reads "failed" where the run failed. The pair, the mirror array and the copiers
 are simulated from their extracted layouts (capacitance only), the other blocks from their schematics.
+The whole circuit at the crossings of 1.62 V is ``make crossings-whole``, whose codes the README gives.
 
 .. list-table::
    :header-rows: 1

@@ -64,8 +64,9 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 | `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
 | `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
-| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs and the crossings, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the whole bench's calibration streams | windows needed: calibration A -10.7 to +202.7 LSB about its nominal value, B against A 8.25 LSB, radix 0.50 %, against -24 to +216 LSB, 12 LSB and 0.78 % in the logic (doc/calibration_check.rst) |
-| `make crossings`: each block's shortest bench at the crossings, every cell from its schematic (the mirror array's schematic has carried no wire estimates since it was drawn), committed with 9a893e7, before the script took the drawn cells extracted | doc/crossings.rst |
+| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -10.8 to +207.7 LSB about its nominal value, B against A 23.0 LSB, radix 1.42 %, against -24 to +216 LSB, 32 LSB and 1.56 % in the logic (doc/calibration_check.rst). copier_error's curve deviates 1.67 and 2.13 LSB from its line at 125 C with high passives (listed) |
+| `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.1 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
+| `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 205 against an ideal 204.82 at -40 C, 769 against 770.03 at 27 C, 1619 against 1620.07 at 125 C; ff: 228 against 228.46, 789 against 789.61, 1644 against 1643.66; within 0.12 C everywhere, first code at 56.75 us. In that run ss at 125 C repeated its calibration, because the radix window was narrower, and gave no code by 57 us (doc/failures.rst). Its figure comes from a rerun of the same configuration with the present windows |
 
 One whole-circuit run (57 us, about 600 devices and the logic) took 13.7 CPU minutes at tt while four to
 five cores were busy, measured with `time` on `signoff sim signoff/foytherm.toml whole --corner tt`,
@@ -174,7 +175,8 @@ runs `signoff run` on every configuration in signoff/ on all cores, and then the
 
 Longer runs are make targets whose results are recorded above: `make recovery`, `make mismatch`,
 `make mismatch-loop`, `make starts`, `make crossings`, `make crossings-whole` and
-`make calibration-windows`. Their configurations are in runs/, which CI does not take.
+`make calibration-windows`. Their configurations are in runs/, which CI does not take, except
+those of make crossings and make calibration-windows, whose scripts write them into build/.
 `make blocks CORNER=slow` runs the block benches outside sign-off, with the copier headroom on the
 schematic.
 
