@@ -268,12 +268,14 @@ No code at ss, 27 C, 1.62 V in one CI run
    replica period (0.056 to 0.058 V after the forced starts below, 0.169 to 0.176 V after unknown
    logic outputs), so that period started from a different replica line in each start. B1's replica
    now runs during the wait in every period in which B2 regulates, as it does while sampling.
-   make starts ran the whole circuit at slow and at ss, 27 C, 1.62 V from three starts before the
-   replica change: every memory gate held at ground with both latches low, every gate at VDD with
-   both latches high, and logic outputs unknown until the first clock edge. All six gave the normal
-   start's digit streams and codes (205 and 769), and at the end of the bias wait the memory gates,
-   drains, buses and latches were equal to the millivolt in every start. The CI stream was not
-   reproduced. The decoder now checks both calibrations and repeats them (doc/calibration_check.rst),
+   make starts runs the whole circuit at slow and at ss, 27 C, 1.62 V from three starts: every
+   memory gate held at ground with both latches low, every gate at VDD with both latches high, and
+   logic outputs unknown until the first clock edge. Before the replica change all six gave the
+   normal start's digit streams and codes (205 and 769), and at the end of the bias wait the memory
+   gates, drains, buses and latches were equal to the millivolt in every start, with REP the only
+   node that differed. After it REP agrees as well (0.486 V at slow, 0.407 V at 27 C), every start
+   gives 205 and 769, and calibration A differs only in its last digit at slow after the start with
+   the gates at VDD (0.12 LSB, the same code). The CI stream was not reproduced. The decoder now checks both calibrations and repeats them (doc/calibration_check.rst),
    so such a stream costs 27 us instead of every code until the next reset.
 
 Calibration check rejecting a good calibration at ss, 125 C, 1.62 V

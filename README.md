@@ -65,6 +65,7 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 | `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
 | `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -10.8 to +207.7 LSB about its nominal value, B against A 23.0 LSB, radix 1.42 %, against -24 to +216 LSB, 32 LSB and 1.56 % in the logic (doc/calibration_check.rst). copier_error's curve deviates 1.67 and 2.13 LSB from its line at 125 C with high passives (listed) |
+| `make starts`: whole circuit at slow and at ss, 27 C, 1.62 V from three starts, every memory gate held at ground with both latches low, every gate at VDD with both latches high (bench switches released with RST_N), and logic outputs unknown until the first clock edge (a test wrapper); pair, copiers and mirror array extracted | every start gives the ideal converter's code: 205 against 204.82 at slow and 769 against 770.03 at ss, 27 C (0.02 and 0.12 C), first code at 56.75 us. At the end of the bias wait the memory gates, drains, buses, replica line and latches agree to the millivolt in all three starts. At slow, calibration A's last digit differs after the start with the gates at VDD (0.12 LSB), with the same code |
 | `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.1 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
 | `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 205 against an ideal 204.82 at -40 C, 769 against 770.03 at 27 C, 1619 against 1620.07 at 125 C; ff: 228 against 228.46, 789 against 789.61, 1644 against 1643.66; within 0.12 C everywhere, first code at 56.75 us. In that run ss at 125 C repeated its calibration, because the radix window was narrower, and gave no code by 57 us (doc/failures.rst). Its figure comes from a rerun of the same configuration with the present windows |
 
