@@ -257,14 +257,15 @@ extracted unless the row says otherwise.
      - reset_tb checks every output before the first clock edge with RST_N low from time zero (make
        test). make starts: the whole circuit at slow and at ss, 27 C, 1.62 V with every memory gate
        held at either rail, both latches forced either way, and logic outputs unknown until the
-       first clock edge (README).
+       first clock edge gives 205 and 769 from every start, against ideal codes of 204.82 and
+       770.03 (README). The CI stream itself was not reproduced.
    * - T2
      - The main figure was held at tt, slow and fast only, and the 27 C runs fed a listed row.
      - serious
      - The project row main_room holds conversion_error_c within 0.5 C at 27 C on every corner, on
        the runs that model_agreement makes.
      - CI run (main_room). make crossings-whole: the whole circuit at ss and ff, at -40, 27 and
-       125 C and 1.62 V (doc/crossings.rst).
+       125 C and 1.62 V, within 0.12 C of the ideal converter at all six (README).
    * - T3
      - A calibration whose residue left its range gives a wrong radix and offset, and nothing
        checked them.
@@ -284,15 +285,18 @@ extracted unless the row says otherwise.
      - serious
      - Windows from the circuit's own currents, copier figures and whole runs over the corners,
        their 27 C runs, the crossings and mismatch: calibration A -24 to +216 LSB, B against A
-       12 LSB, radix 2^-7.
-     - make calibration-windows: -10.7 to +202.7 LSB, 8.25 LSB and 0.50 % needed. Every whole run's
-       calibration pair is accepted in the logic bench.
+       32 LSB, radix 2^-6. A first radix window of 2^-7 rejected the good calibration at ss, 125 C,
+       1.62 V (1.1 %, doc/failures.rst).
+     - make calibration-windows: -10.8 to +207.7 LSB, 23.0 LSB and 1.42 % needed. The logic bench
+       accepts the calibration pair of every whole run at the corners, their 27 C runs and make
+       crossings-whole, each with its run's own first code.
    * - T8
      - Calibration A streams 1211120202020 and 1212222222222 with a good calibration B pass a 5 %
        radix window and a trim-range window.
      - moderate
      - The last four digits with odd steps negated must not be one sign. Raw runs of 2 or 0 are left
-       to the windows, because the slow 27 C run's good calibration A ends in 22222.
+       to the windows, because a good calibration A at ss, 27 C, 1.62 V ended in 22222.
      - The logic bench rejects 1211120202020, 1212222222222 and 2202020202020 as either calibration
        against every whole run, and late alternations in the last four digits. A stream stuck at one
-       extreme from the fourth digit on can still pass (doc/calibration_check.rst).
+       extreme from its third to sixth digit on can still pass and move the code by up to 25 LSB
+       (doc/calibration_check.rst).
