@@ -70,12 +70,14 @@ set num_threads=1
 op
 let ia = i(via)
 let ib = i(vib)
+let i0 = i(vi0)
 let iinp = i(vinp)
 let iinn = -i(vinn)
 let ical = i(vcal)
 let ioff = -i(voff)
 echo "dc ia = $&ia"
 echo "dc ib = $&ib"
+echo "dc i0 = $&i0"
 echo "dc iinp = $&iinp"
 echo "dc iinn = $&iinn"
 echo "dc ical = $&ical"

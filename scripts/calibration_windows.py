@@ -9,11 +9,11 @@ import re
 import subprocess
 import sys
 
+import run_config
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "calcheck")
 RESULTS = os.path.join(WORK, "results.json")
-CELLS = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]
-DRAWN = ["ft_pnp_pair", "ft_mirror", "ft_copier"]
 JOBS = 2
 SAMPLES = 30
 
@@ -56,26 +56,9 @@ def config_path(condition):
 # Each condition has its own configuration, and each run its own folder, so that runs side by side
 # never share one.
 def write_config(condition):
-    lines = [f'name = "calcheck_{condition}"', 'kind = "models"', 'kit = "sky130"', "",
-             "[models]", 'no_liberty = "calibration currents and copier error only"', "",
-             "[library]", f"cells = {CELLS!r}".replace("'", '"'), 'schematic = "spice/{cell}.spice"', ""]
-
-    # simulate the drawn cells from their extracted layouts
-    for drawn in DRAWN:
-        lines += ["[[cell]]", f'name = "{drawn}"', f'layout = "build/layout/{drawn}.mag"', 'parasitics = "c"', ""]
-    lines += ["[spice]", 'options = "reltol=1e-4"', ""]
-    for name, process, vdd, temp, passives in CONDITIONS:
-        if name != condition:
-            continue
-        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
-        if passives:
-            lines += [f'res = "{passives}"', f'cap = "{passives}"']
-        lines.append("")
-    for bench, keys in BENCHES.items():
-        lines += ["[[bench]]", f'name = "{bench}"', *keys, ""]
-    os.makedirs(WORK, exist_ok=True)
-    with open(config_path(condition), "w") as handle:
-        handle.write("\n".join(lines))
+    entry = next(entry for entry in CONDITIONS if entry[0] == condition)
+    run_config.write(config_path(condition), f"calcheck_{condition}", "calibration currents and copier error only",
+                     entry, BENCHES)
 
 
 def parse_figures(text):

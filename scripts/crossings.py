@@ -8,12 +8,12 @@ import re
 import subprocess
 import sys
 
+import run_config
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "crossings")
 TABLE = os.path.join(ROOT, "doc", "crossings.rst")
 RESULTS = os.path.join(WORK, "results.json")
-CELLS = ["ft_pnp_pair", "ft_opamp", "ft_mirror", "ft_copier", "ft_switch_driver", "ft_comparator"]
-DRAWN = ["ft_pnp_pair", "ft_mirror", "ft_copier"]
 JOBS = 4
 
 # The shortest bench of each block, and the figures that decide whether it still works there
@@ -42,26 +42,10 @@ def config_path(corner):
 
 # Concurrent runs of one configuration share its run folder, so each crossing has its own.
 def write_config(corner):
-    lines = [f'name = "crossings_{corner}"', 'kind = "models"', 'kit = "sky130"', "",
-             "[models]", 'no_liberty = "crossing runs of the block benches only"', "",
-             "[library]", f"cells = {CELLS!r}".replace("'", '"'), 'schematic = "spice/{cell}.spice"', ""]
-
-    # simulate the drawn cells from their extracted layouts
-    for drawn in DRAWN:
-        lines += ["[[cell]]", f'name = "{drawn}"', f'layout = "build/layout/{drawn}.mag"', 'parasitics = "c"', ""]
-    lines += ["[spice]", 'options = "reltol=1e-4"', ""]
-    for name, process, vdd, temp, passives in CORNERS:
-        if name != corner:
-            continue
-        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
-        if passives:
-            lines += [f'res = "{passives}"', f'cap = "{passives}"']
-        lines.append("")
-    for bench, _, _ in BENCHES:
-        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"', ""]
-    os.makedirs(WORK, exist_ok=True)
-    with open(config_path(corner), "w") as handle:
-        handle.write("\n".join(lines))
+    condition = next(entry for entry in CORNERS if entry[0] == corner)
+    benches = {bench: [f'deck = "benches/{bench}.sp"'] for bench, _, _ in BENCHES}
+    run_config.write(config_path(corner), f"crossings_{corner}", "crossing runs of the block benches only",
+                     condition, benches)
 
 
 def simulate(bench, corner):
