@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 
+import crossings
 import run_config
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,12 +26,7 @@ CONDITIONS = [
     ("fast", "ff", 1.98, 125, "low"),
     ("slow_27", "ss", 1.62, 27, "high"),
     ("fast_27", "ff", 1.98, 27, "low"),
-    ("ss_cold_low", "ss", 1.62, -40, None),
-    ("ff_hot_low", "ff", 1.62, 125, None),
-    ("ss_hot_low", "ss", 1.62, 125, None),
-    ("ff_cold_high", "ff", 1.98, -40, None),
-    ("ff_hot_high_passives_high", "ff", 1.98, 125, "high"),
-    ("ss_cold_low_passives_low", "ss", 1.62, -40, "low"),
+    *crossings.CORNERS,
     ("ss_hot", "ss", 1.62, 125, "high"),
     ("ff_cold", "ff", 1.62, -40, "low"),
     ("ff_room", "ff", 1.62, 27, "low"),
