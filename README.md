@@ -33,10 +33,11 @@ The 1:8 pair, the four copiers and the mirror array are simulated from their ext
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| First correct code after a 10 us ramp (within 0.5 C of the ideal converter) | 60 us | 56.75 us at tt, slow and fast | CI run, whole |
+| First correct code after a 10 us ramp (within 0.5 C of the ideal converter), normal power-up | 60 us | 56.75 us at tt, slow and fast, and at 27 C on every corner | CI run, whole |
 | Supply current, tt, 1.8 V | 350 uA | 250 uA | CI run, whole |
 | Untrimmed reading at 27 C, tt | 3.0 C | code 780, 26.84 C (0.16 C) | CI run, whole |
 | Calibrated code against an ideal converter | 0.5 C | 0.16 C at tt (780 against 781.38), 0.022 C at slow (205 against 204.82), 0.0 C at fast (1648) | CI run, whole |
+| The same at 27 C on every corner (project row) | 0.5 C | 0.16 C at tt, 0.12 C at slow (769 against 770.03), 0.07 C at fast (791 against 791.62) | CI run, whole |
 | PTAT loop phase margin | 50 deg | 70.0 tt, 78.8 slow, 64.0 fast | CI run, loops |
 | CTAT loop phase margin | 50 deg | 63.0 tt, 78.9 slow, 56.4 fast | CI run, loops |
 | Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.3 slow, 50.7 fast | CI run, copier_loop |
@@ -48,8 +49,9 @@ The 1:8 pair, the four copiers and the mirror array are simulated from their ext
 | Temperature error, supply shift, INL, model agreement | see the specification | not measured, the model is not built | |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
 
-The supply current is the transient average of the VDD current over the conversion that ends at the
-first code. It leaves out the logic, which runs in d_cosim and draws nothing, and the bench's clock and
+The first-code row describes a normal power-up. A calibration that fails the decoder's check is
+repeated, and each repeat adds 27 us (see Operation). The supply current is the transient average of
+the VDD current over the conversion that ends at the first code. It leaves out the logic, which runs in d_cosim and draws nothing, and the bench's clock and
 reset drivers. The noise figure is an estimate, because ngspice's devices are silent in transient. It
 weights the .noise spectra of the front end, the mirror array and the copiers by the copier's own
 simulated sampling transfer, counts the two input samples of a conversion as correlated, and adds
@@ -59,24 +61,25 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 
 | Run | Result |
 |---|---|
-| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic | that conversion reads 1908, the next one 207 against an ideal 206.6 |
+| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic, run before the calibration check and the present bias wait | that conversion reads 1908, the next one 207 against an ideal 206.6 |
 | `make mismatch`: front end over 30 samples at tt, pair and mirror array extracted, trimmed at 27 C, ideal conversion | 2.49 C at the mean plus three sigma, trim needed -71 to +63 LSB |
 | `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
-| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
+| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted, run before the calibration check and the present bias wait | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
 | `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -10.8 to +207.7 LSB about its nominal value, B against A 23.0 LSB, radix 1.42 %, against -24 to +216 LSB, 32 LSB and 1.56 % in the logic (doc/calibration_check.rst). copier_error's curve deviates 1.67 and 2.13 LSB from its line at 125 C with high passives (listed) |
 | `make starts`: whole circuit at slow and at ss, 27 C, 1.62 V from three starts, every memory gate held at ground with both latches low, every gate at VDD with both latches high (bench switches released with RST_N), and logic outputs unknown until the first clock edge (a test wrapper); pair, copiers and mirror array extracted | every start gives the ideal converter's code: 205 against 204.82 at slow and 769 against 770.03 at ss, 27 C (0.02 and 0.12 C), first code at 56.75 us. At the end of the bias wait the memory gates, drains, buses, replica line and latches agree to the millivolt in all three starts. At slow, calibration A's last digit differs after the start with the gates at VDD (0.12 LSB), with the same code |
 | `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.1 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
 | `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 205 against an ideal 204.82 at -40 C, 769 against 770.03 at 27 C, 1619 against 1620.07 at 125 C; ff: 228 against 228.46, 789 against 789.61, 1644 against 1643.66; within 0.12 C everywhere, first code at 56.75 us. In that run ss at 125 C repeated its calibration, because the radix window was narrower, and gave no code by 57 us (doc/failures.rst). Its figure comes from a rerun of the same configuration with the present windows |
 
-One whole-circuit run (57 us, about 600 devices and the logic) took 13.7 CPU minutes at tt while four to
-five cores were busy, measured with `time` on `signoff sim signoff/foytherm.toml whole --corner tt`,
-which runs it twice. The whole bench relaxes reltol to 3e-4 in its own deck, which gave the same
-digits in every conversion as the configuration's 1e-4 at tt, slow and fast (doc/failures.rst). At
-slow and fast the same decks took 16.6 and 16.2 CPU minutes while every core was busy. That is over
-the 15 minutes aimed at, and is listed in signoff/pending. The whole `.ci/run` of b5f30f4 took 25.6
-minutes on 8 cores and 172.7 CPU minutes (user and system), measured with `time`, against the 30
-minutes and 160 CPU minutes aimed at (31.7 and 206.7 for 9a893e7).
+One whole-circuit run (57 us, about 600 devices and the logic) took 13.5 CPU minutes at tt on an
+otherwise idle machine, measured with `/usr/bin/time` on `make main` in a fresh clone, which also builds
+the logic and the drawn cells and extracts them. The whole bench relaxes reltol to 3e-4 in its own
+deck, which gave the same digits in every conversion as the configuration's 1e-4 at tt, slow and fast
+(doc/failures.rst). At slow and fast earlier runs took 16.6 and 16.2 CPU minutes while every core was
+busy. The whole `.ci/run` of 5f2d4e0 on a clean clone with an empty HOME took 30.8 minutes on 8 cores
+and 204.5 CPU minutes (user and system), measured with `/usr/bin/time`, against the 30 minutes and
+160 CPU minutes aimed at, so the run time stays listed in signoff/pending. That run gave the same
+digits in every conversion as the single runs recorded on this page.
 
 ## Layout
 
