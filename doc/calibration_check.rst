@@ -45,9 +45,11 @@ V0 has 8 counts to the LSB. The constants sit in rtl/ft_calibration_check.sv.
        would saturate the divider, always fails.
 
 Raw runs of 2 or of 0 are not a fault on their own. The residue can stay in range near its fixed
-points S = 5/6 Iref (raw 2, 2, 2, ...) and S = 1/6 Iref (raw 0, 0, 0, ...), and calibration A of
-the slow 27 C run converted correctly (code 769 against an ideal 770.03) with a stream that ends in
-22222. A test on raw tails would reject that run, and its repeats would fail the same way. Such
+points S = 5/6 Iref (raw 2, 2, 2, ...) and S = 1/6 Iref (raw 0, 0, 0, ...). With the bias wait
+that ended before the replica line was defined, calibration A at ss, 27 C, 1.62 V converted
+correctly (code 769 against an ideal 770.03) with a stream that ends in 22222. A test on raw tails
+would reject that run, and its repeats would fail the same way. The logic bench still plays that
+stream as a good case. Such
 tails are left to the windows, which catch the stream 1212222222222 as calibration A by its value
 (-42.6 LSB, and 73 to 183 LSB between B and A).
 
@@ -232,7 +234,7 @@ whole run, so their radix errors are the model's plus the largest miss seen in t
 Rerunning
 ---------
 
-``make calibration-windows`` runs the benches (about 70 CPU minutes, two at a time) and then the
+``make calibration-windows`` runs the benches (two at a time, an estimate of 70 CPU minutes that was not timed) and then the
 analysis on the whole bench logs under build/signoff. ``python3 scripts/calibration_windows.py
 cases LOG...`` writes tests/cases/calibration_streams.txt, which the logic bench plays: each run's
 own streams, which must be accepted with the run's first code, each broken stream against them,

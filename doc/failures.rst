@@ -267,7 +267,12 @@ No code at ss, 27 C, 1.62 V in one CI run
    REP, a diode node without current, kept what the power-up left until calibration A's first
    replica period (0.056 to 0.058 V after the forced starts below, 0.169 to 0.176 V after unknown
    logic outputs), so that period started from a different replica line in each start. B1's replica
-   now runs during the wait in every period in which B2 regulates, as it does while sampling.
+   now runs during the wait in every period in which B2 regulates, as it does while sampling. With
+   the replica on in the wait's last period, calibration A at ss, 27 C, 1.62 V changed its digits and
+   the code went from 769 to 768 against an ideal 770.03 (0.24 C). The wait now ends with B2 and its
+   replica, then B1 alone, as periods 25 and 26 end a conversion, so the replica line floats for the
+   same two periods before calibration A as before every later conversion, and the code is 769
+   again.
    make starts runs the whole circuit at slow and at ss, 27 C, 1.62 V from three starts: every
    memory gate held at ground with both latches low, every gate at VDD with both latches high, and
    logic outputs unknown until the first clock edge. Before the replica change all six gave the

@@ -23,8 +23,8 @@ module ft_calibration_check (
 
     // A residue out of range alternates between the raw extremes, which is one sign once odd steps
     // are negated. Raw runs of 2 or 0 are left to the windows, because the residue can hold them
-    // in range near 5/6 and 1/6 of Iref. Calibration A of the whole bench at slow, 27 C, 1.62 V ends
-    // in 22222 and converts to 769 against an ideal 770.03.
+    // in range near 5/6 and 1/6 of Iref. With an earlier bias wait, calibration A of the whole bench
+    // at ss, 27 C, 1.62 V ended in 22222 and converted to 769 against an ideal 770.03.
     localparam int ESCAPE_RUN = 4;
 
     // Windows from doc/calibration_check.rst: calibration A's offset from its nominal value,
