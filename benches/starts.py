@@ -54,7 +54,7 @@ def main():
     if not os.path.isfile(os.path.join(whole.ROOT, "build", "logic", logic)):
         sys.exit(f"{label}: build/logic/{logic} is missing, run make starts")
     probes = GATES + DRAINS + list(NODES.values())
-    table = whole.convert(env, extra=forcing(start), probes=probes, label=label, logic=logic)
+    table = whole.convert(env, extra=forcing(start), probes=probes, label=label, logic=logic).table
 
     # Report the states at the release, at the end of the bias wait and after calibration A's sample
     vdd = float(env["SIGNOFF_VDD"])

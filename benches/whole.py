@@ -3,6 +3,8 @@
 
 # A voltage source's current is positive into its + node, so sourced outputs read positive.
 
+import collections
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -10,6 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import measure  # noqa: E402
+import model  # noqa: E402
 
 ROOT = os.getcwd()
 SWITCHES = ("REC_A REC_B MEM_A1 MEM_A2 MEM_B1 MEM_B2 SEND_A1 SEND_A2 SEND_B1 SEND_B2 RPA RPB "
@@ -163,8 +166,11 @@ def dc_currents(log):
     return currents
 
 
+Conversion = collections.namedtuple("Conversion", "table codes currents")
+
+
 def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp"):
-    """Run the DC and transient decks, print the codes and figures, return the table."""
+    """Run the DC and transient decks, print the codes and figures."""
     workdir = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
@@ -187,8 +193,11 @@ def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp")
     table = measure.read_table(os.path.join(workdir, "whole.txt"), names)
     times = table["time"]
     threshold = vdd / 2
+    if times[-1] < STOP - PERIOD / 100:
+        sys.exit(f"{label}: the transient ended at {times[-1] * 1e6:.3f} us, before {STOP * 1e6:.3f} us")
 
     # raw digit streams of every conversion, printed first so that a run with no code still shows them
+    streams = []
     starts = [t for t in measure.crossings(times, table["v(ioff_on)"], threshold) if t > RELEASE]
     clock_rises = measure.crossings(times, table["v(clk)"], threshold)
     for number, start in enumerate(starts):
@@ -200,14 +209,15 @@ def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp")
             t = edges[2 * k + 2] - 5e-9
             digits.append((measure.value_at(times, table["v(dlo)"], t) > threshold)
                           + (measure.value_at(times, table["v(dhi)"], t) > threshold))
-        print(f"{label}: conversion {number} digits {''.join(map(str, digits))}, "
-              f"raw r0 {measure.rsd_value(digits):+.5f}")
+        streams.append("".join(map(str, digits)))
+        print(f"{label}: conversion {number} digits {streams[-1]}, raw r0 {measure.rsd_value(digits):+.5f}")
 
     # codes at each VALID pulse
     # Before RST_N is released the logic's outputs mean nothing, so edges there are left out.
     rises = [t for t in measure.crossings(times, table["v(valid)"], threshold) if t > RELEASE]
+    # The streams go into the message, because a failed run's log may be all that is left of it.
     if not rises:
-        sys.exit(f"{label}: no VALID pulse, one conversion expected")
+        sys.exit(f"{label}: no VALID pulse, one conversion expected; digit streams {' '.join(streams) or 'none'}")
     codes = []
     for rise in rises:
         code = measure.bus_value(times, [table[f"v({bit})"] for bit in CODE_BITS], rise + PERIOD / 4, threshold)
@@ -230,11 +240,33 @@ def convert(env, extra="", probes=(), label="whole", logic="ft_logic_cosim.vvp")
     if first_code is None:
         sys.exit(f"{label}: no code within {CORRECT_C} C of the ideal converter, first_code_us not met")
     print(f"first_code_us = {first_code * 1e6:.3f}")
-    return table
+    return Conversion(table, codes, currents)
+
+
+def model_error(result, parts, model_env):
+    """Convert the DC run's currents with the model and compare its first code."""
+    transfer = measure.load_transfer(os.path.join(ROOT, "benches", "transfer.json"))
+
+    # The transistor run has no noise source, so the model's calibration noise is left out.
+    params = model.write_params(model_env, "model.params", result.currents, parts, noise=False)
+    image = model.compile_model(model_env)
+    codes, predicted = model.run_model(model_env, image, params, [("dc", result.currents, 0)])
+    model_code, circuit_code = codes["dc"][0], result.codes[0]
+    difference = measure.temperature(circuit_code, transfer) - measure.temperature(model_code, transfer)
+    print(f"whole: model code {model_code} (real-number {predicted['dc']:.2f}) against {circuit_code}")
+    print(f"model_error_c = {abs(difference):.3f}")
 
 
 def main():
-    convert(environment())
+    env = environment()
+
+    # Simulate the model's block benches beside the transient, in a folder of their own.
+    model_env = model.environment("whole", folder="model")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        future = pool.submit(model.converter, model_env)
+        result = convert(env)
+        parts = future.result()
+    model_error(result, parts, model_env)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-front end and mirror array over temperature, ideal conversion
+front end and mirror array over temperature, ideal conversion for the nominal transfer
 .include spice/ft_frontend.spice
 VDD vdd 0 {vdd}
 XFE ip ic vdd 0 ft_frontend

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""reading shift between the supply limits through the converter model"""
+
+import model
+
+SUPPLIES = [1.62, 1.98]
+
+
+def main():
+    env = model.environment("supply")
+    temp = float(env["SIGNOFF_TEMP"])
+    transfer = model.load_transfer()
+
+    # front end at both supply limits, the converter at the corner's own supply
+    currents = model.frontend_currents(env, [(temp, vdd) for vdd in SUPPLIES])
+    parts = model.converter(env)
+    image = model.compile_model(env)
+    params = model.write_params(env, "model.params", currents[0], parts)
+
+    # convert each supply from its own power-up
+    cases = [(f"v{k}", currents[k], 0) for k in range(len(SUPPLIES))]
+    codes, predicted = model.run_model(env, image, params, cases)
+    low, high = codes["v0"][0], codes["v1"][0]
+    shift = model.measure.temperature(high, transfer) - model.measure.temperature(low, transfer)
+    print(f"code_162 = {low}")
+    print(f"code_198 = {high}")
+    print(f"predicted_162 = {predicted['v0']:.2f}")
+    print(f"predicted_198 = {predicted['v1']:.2f}")
+    print(f"shift_lsb = {high - low}")
+    print(f"shift_c = {abs(shift):.3f}")
+
+
+if __name__ == "__main__":
+    main()

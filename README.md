@@ -114,7 +114,7 @@ extraction now gives the wiring and LVS refuses ideal capacitors.
 
 The temperature is read from a code through the nominal transfer T(code), a cubic fitted at typical
 from the transistor front end. It is kept in benches/transfer.json, which scripts/fit_transfer.py writes
-from the accuracy bench (`make transfer`). The benches and this page read it from there.
+from an ideal conversion over temperature (`make transfer`). The benches and this page read it from there.
 
 ## Operation
 
