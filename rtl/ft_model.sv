@@ -45,14 +45,11 @@ module ft_model #(
     real  bus_a, bus_b, seen;
     int   seed;
     logic ical_was_on = 1'b0;
-    string parameter_names [$];
-    real   parameter_values [$];
     logic loaded = 1'b0;
 
-    initial begin
-        D_LO = 1'b0;
-        D_HI = 1'b0;
-    end
+    // Parameters as read, name by name
+    string parameter_names [$];
+    real   parameter_values [$];
 
     // Copier error e(x), linear between the table's points and beyond its ends
     function automatic real copier_error(real x);
@@ -205,6 +202,8 @@ module ft_model #(
     endfunction
 
     initial begin
+        D_LO = 1'b0;
+        D_HI = 1'b0;
         seed = SEED;
         void'($value$plusargs("model_seed=%d", seed));
         load_parameters();

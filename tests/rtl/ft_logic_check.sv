@@ -248,7 +248,6 @@ module ft_logic_check;
     task automatic power_up(string name, int fault, int pairs, int first, int codes, logic clamps);
         int   periods, expected_periods;
         logic found;
-        int   index;
 
         // Set the first input and trim, then reset
         rst_n = 1'b0;

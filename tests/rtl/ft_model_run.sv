@@ -6,7 +6,7 @@ module ft_model_run;
     localparam real HALF_PERIOD   = 250.0;
     localparam int  RESET_PERIODS = 4;
 
-    // Four calibration pairs and the first conversion take 257 periods after the release.
+    // Four calibration pairs and the first conversion take 256 periods after the release.
     localparam int  FIRST_CODE_LIMIT = 300;
     localparam int  NEXT_CODE_LIMIT  = 40;
 
