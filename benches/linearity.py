@@ -8,6 +8,9 @@ import model
 HITS = 8
 EDGE_CODES = 8
 
+# The sensor's codes run from about 219 to 1635 between -40 and 125 C.
+MIN_CODES = 1700
+
 
 def transitions(samples):
     """Input at which the code first reaches each value, midway between two ramp steps."""
@@ -46,19 +49,21 @@ def main():
     count = int(round((stop - start) / lsb * HITS))
     samples = model.run_ramp(env, image, params, currents, start, stop, count)
 
-    # judge monotonicity and hits between the edge codes
+    # Judge the codes that the ramp reaches, less a few at each end. The converter's input range
+    # ends where the raw residue does, so the calibrated codes stop short of 2047 by calibration A's
+    # offset (about 83 LSB at tt).
     codes = [c for _, c in samples]
     falls = sum(1 for a, b in zip(codes, codes[1:]) if b < a)
-    inner = range(EDGE_CODES, 2048 - EDGE_CODES)
-    hits = {code: 0 for code in inner}
+    low, high = EDGE_CODES, max(codes) - EDGE_CODES
+    hits = {code: 0 for code in range(low, high + 1)}
     for code in codes:
         if code in hits:
             hits[code] += 1
     missing = [code for code, n in hits.items() if n == 0]
     found = transitions(samples)
-    points = [(code, found[code]) for code in range(EDGE_CODES + 1, 2048 - EDGE_CODES) if code in found]
-    if len(points) < 2000:
-        model.fail(env, f"only {len(points)} code transitions found")
+    points = [(code, found[code]) for code in range(low + 1, high + 1) if code in found]
+    if len(points) < MIN_CODES:
+        model.fail(env, f"only {len(points)} code transitions between codes {low} and {high}")
 
     # measure INL against the best straight line through the transitions
     slope, intercept = best_line(points)
@@ -70,7 +75,9 @@ def main():
     worst_code = points[inl.index(worst)][0]
     print(f"linearity: {count} conversions, {len(points)} transitions, code step {slope / lsb:.5f} of Iref/2048")
     print(f"linearity: worst INL {worst:+.3f} LSB at code {worst_code}, {falls} falling steps, "
-          f"{len(missing)} missing codes between {EDGE_CODES} and {2047 - EDGE_CODES}")
+          f"{len(missing)} missing codes between {low} and {high}")
+    print(f"code_low = {low}")
+    print(f"code_high = {high}")
     print(f"missing_codes = {len(missing)}")
     print(f"falling_steps = {falls}")
     print(f"inl_lsb = {abs(worst):.3f}")

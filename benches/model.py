@@ -10,7 +10,7 @@ import measure  # noqa: E402
 
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
-MODEL_SOURCES = ["rtl/ft_model.sv", "rtl/ft_logic.sv", "rtl/ft_reset_sync.sv", "rtl/ft_sequencer.sv",
+MODEL_SOURCES = ["model/ft_model.sv", "rtl/ft_logic.sv", "rtl/ft_reset_sync.sv", "rtl/ft_sequencer.sv",
                  "rtl/ft_decoder.sv", "rtl/ft_divider.sv", "rtl/ft_calibration_check.sv",
                  "tests/rtl/ft_model_run.sv"]
 
@@ -20,11 +20,10 @@ set norefvalue
 set numdgt=10
 """
 
-# Calibration input noise, a frozen error of each power-up. The noise bench gives 0.41 LSB rms of
-# the code at 27 C at tt (doc/failures.rst, noise attempt 2). One LSB of r is Iref / 1024 of the
-# sampled sum S, and the sum holds two samples, so the rms of one sampled current is
-# 0.41 Iref / 2048.
-CAL_NOISE_LSB = 0.41
+# Calibration input noise, a frozen error of each power-up. The noise bench gives 0.395 LSB rms of
+# the code at 27 C at tt (cal_noise_lsb in the CI run of 3a43822). One LSB of code is Iref / 2048 of
+# each of the two samples, so that is the rms of the sampled calibration current in Iref / 2048.
+CAL_NOISE_LSB = 0.40
 
 ERROR_POINTS = 9
 
