@@ -29,6 +29,31 @@ def best_line(points):
     return slope, my - slope * mx
 
 
+def measure_inl(samples, edge=EDGE_CODES, min_codes=MIN_CODES):
+    """INL of each code transition against the best straight line, in LSB of that line.
+
+    samples are (input, code) pairs of a rising ramp. The codes that the ramp reaches are judged,
+    less edge codes at each end. The converter's input range ends where the raw residue does, so
+    the calibrated codes stop short of 2047 by calibration A's offset (about 83 LSB at tt)."""
+    if len(samples) < 2:
+        raise model.measure.MeasureError("the ramp holds fewer than two conversions")
+    codes = [c for _, c in samples]
+    falls = sum(1 for a, b in zip(codes, codes[1:]) if b < a)
+    low, high = min(codes) + edge, max(codes) - edge
+    hits = {code: 0 for code in range(low, high + 1)}
+    for code in codes:
+        if code in hits:
+            hits[code] += 1
+    missing = [code for code, n in hits.items() if n == 0]
+    found = transitions(samples)
+    points = [(code, found[code]) for code in range(low + 1, high + 1) if code in found]
+    if len(points) < min_codes:
+        raise model.measure.MeasureError(f"only {len(points)} code transitions between codes {low} and {high}")
+    slope, intercept = best_line(points)
+    inl = [(code, (level - (slope * code + intercept)) / slope) for code, level in points]
+    return {"low": low, "high": high, "slope": slope, "inl": inl, "falls": falls, "missing": missing}
+
+
 def main():
     env = model.environment("linearity")
     temp = float(env["SIGNOFF_TEMP"])
@@ -49,30 +74,17 @@ def main():
     count = int(round((stop - start) / lsb * HITS))
     samples = model.run_ramp(env, image, params, currents, start, stop, count)
 
-    # Judge the codes that the ramp reaches, less a few at each end. The converter's input range
-    # ends where the raw residue does, so the calibrated codes stop short of 2047 by calibration A's
-    # offset (about 83 LSB at tt).
-    codes = [c for _, c in samples]
-    falls = sum(1 for a, b in zip(codes, codes[1:]) if b < a)
-    low, high = EDGE_CODES, max(codes) - EDGE_CODES
-    hits = {code: 0 for code in range(low, high + 1)}
-    for code in codes:
-        if code in hits:
-            hits[code] += 1
-    missing = [code for code, n in hits.items() if n == 0]
-    found = transitions(samples)
-    points = [(code, found[code]) for code in range(low + 1, high + 1) if code in found]
-    if len(points) < MIN_CODES:
-        model.fail(env, f"only {len(points)} code transitions between codes {low} and {high}")
-
     # measure INL against the best straight line through the transitions
-    slope, intercept = best_line(points)
-    inl = [(level - (slope * code + intercept)) / slope for code, level in points]
+    try:
+        result = measure_inl(samples)
+    except model.measure.MeasureError as error:
+        model.fail(env, str(error))
+    points, low, high = result["inl"], result["low"], result["high"]
+    missing, falls, slope = result["missing"], result["falls"], result["slope"]
+    worst_code, worst = max(points, key=lambda item: abs(item[1]))
     with open(os.path.join(env["SIGNOFF_DIR"], "inl.txt"), "w") as handle:
         handle.write("# code inl_lsb\n")
-        handle.writelines(f"{code} {value:.4f}\n" for (code, _), value in zip(points, inl))
-    worst = max(inl, key=abs)
-    worst_code = points[inl.index(worst)][0]
+        handle.writelines(f"{code} {value:.4f}\n" for code, value in points)
     print(f"linearity: {count} conversions, {len(points)} transitions, code step {slope / lsb:.5f} of Iref/2048")
     print(f"linearity: worst INL {worst:+.3f} LSB at code {worst_code}, {falls} falling steps, "
           f"{len(missing)} missing codes between {low} and {high}")

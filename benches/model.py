@@ -221,18 +221,35 @@ def run_model(env, image, params, cases, extra=(), log_name="model.log"):
         handle.write(log)
     if result.returncode != 0 or re.search(r"FATAL|ERROR", log):
         fail(env, f"the model run failed, see {log_name}")
+    try:
+        codes, predicted = parse_cases(log, [name for name, _, _ in cases])
+    except measure.MeasureError as error:
+        fail(env, f"{error}, see {log_name}")
+    return codes, predicted
+
+
+def parse_cases(log, names):
+    """Codes and predictions of a case run; every case must give a code with READY high."""
     codes, predicted, ready = {}, {}, {}
     for match in re.finditer(r"^case (\S+) code (\d+) predicted (\S+) ready (\d)", log, re.MULTILINE):
         codes.setdefault(match.group(1), []).append(int(match.group(2)))
         predicted[match.group(1)] = float(match.group(3))
         ready[match.group(1)] = match.group(4) == "1"
-    missing = [name for name, _, _ in cases if name not in codes]
+    missing = [name for name in names if name not in codes]
     if missing:
-        fail(env, f"the model gave no code for {' '.join(missing)}")
-    not_ready = [name for name in codes if not ready[name]]
+        raise measure.MeasureError(f"the model gave no code for {' '.join(missing)}")
+    not_ready = [name for name in names if not ready[name]]
     if not_ready:
-        fail(env, f"READY low after the calibration for {' '.join(not_ready)}")
+        raise measure.MeasureError(f"READY low after the calibration for {' '.join(not_ready)}")
     return codes, predicted
+
+
+def parse_ramp(log, count):
+    """(iinp, code) of each conversion of a ramp run."""
+    samples = [(float(i), int(c)) for i, c in re.findall(r"^ramp \d+ iinp (\S+) code (\d+)", log, re.MULTILINE)]
+    if len(samples) != count:
+        raise measure.MeasureError(f"the ramp printed {len(samples)} of {count} conversions")
+    return samples
 
 
 def run_ramp(env, image, params, currents, start, stop, count):
@@ -249,10 +266,10 @@ def run_ramp(env, image, params, currents, start, stop, count):
         handle.write(log)
     if result.returncode != 0 or re.search(r"FATAL|ERROR", log):
         fail(env, "the model's ramp failed, see ramp.log")
-    samples = [(float(i), int(c)) for i, c in re.findall(r"^ramp \d+ iinp (\S+) code (\d+)", log, re.MULTILINE)]
-    if len(samples) != count:
-        fail(env, f"the ramp printed {len(samples)} of {count} conversions")
-    return samples
+    try:
+        return parse_ramp(log, count)
+    except measure.MeasureError as error:
+        fail(env, f"{error}, see ramp.log")
 
 
 def trim_at(code, transfer, temp=27.0):
