@@ -283,6 +283,23 @@ No code at ss, 27 C, 1.62 V in one CI run
    the gates at VDD (0.12 LSB, the same code). The CI stream was not reproduced. The decoder now checks both calibrations and repeats them (doc/calibration_check.rst),
    so such a stream costs 27 us instead of every code until the next reset.
 
+No code at ss, 27 C, 1.62 V in a second CI run
+   The CI run of 3a43822, with the logic defined from time zero, the replica line defined by the
+   bias wait and the calibration check in place, again gave no VALID by 57 us in the whole bench at
+   ss, 27 C and 1.62 V, the only one of its six whole runs that failed. A repeated calibration
+   moves the first code to about 84 us, after the bench stops, so this is what a rejected pair
+   looks like, but the run's streams were not kept. The same configuration on this machine converts
+   (769 against an ideal 770.03) in every run made here: the plain run, reltol 1e-4 and 2.9e-4,
+   the gear method, every process pinned to one loaded core, glibc's FMA and AVX2 code paths turned
+   off (GLIBC_TUNABLES), and physical variations of the start (5, 20 and 2 us ramps, the release at
+   12.3 us and 20 us, the clock's first edge at 100 ns and 400 ns). Those runs changed only the last
+   digits of calibration A (121011, 122211 or 110001 at its end), and every pair passes the check with
+   wide margins (calibration A 121.5 LSB, B against A 4.1 LSB, radix error 0.26 %). The front end has
+   started by 10 us in all of them, and IP is within 0.1 mV of its final value by 14 us. An image compiled by
+   Icarus 12 does not load in ngspice's libvvp 13, so a mixed installation is not the cause either. The
+   trigger is not found. The whole bench now ends a run without VALID with the digit streams in its
+   error message, which signoff prints, and stops with a message when the transient ends early.
+
 Calibration check rejecting a good calibration at ss, 125 C, 1.62 V
    The first windows of the calibration check (radix error below 2^-7, calibration B within 12 LSB
    of A plus one unit) came from the corners' whole runs and a model of the other conditions. make
