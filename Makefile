@@ -6,7 +6,7 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
 .PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop \
-  starts crossings-whole calibration-windows
+  starts crossings-whole calibration-windows plots
 
 all: logic
 
@@ -99,3 +99,16 @@ WHOLE_LOGS ?= $(wildcard build/signoff/*/spec/whole/*/command.log)
 calibration-windows: layout
 	python3 scripts/calibration_windows.py
 	python3 scripts/calibration_windows.py analyse $(WHOLE_LOGS)
+
+# datasheet plots in doc/plots from a signoff run (RUN=folder for another one), drawn cells from make layout
+RUN ?= build/signoff/foytherm
+PLOT_VENV := build/plot-venv
+
+plots: layout $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python scripts/plots.py $(RUN)
+
+# install matplotlib from PyPI in the project's own environment
+$(PLOT_VENV)/installed:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install --quiet matplotlib==3.11.2
+	touch $@
