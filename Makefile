@@ -100,11 +100,11 @@ calibration-windows: layout
 	python3 scripts/calibration_windows.py
 	python3 scripts/calibration_windows.py analyse $(WHOLE_LOGS)
 
-# datasheet plots in doc/plots from a signoff run (RUN=folder for another one), drawn cells from make layout
+# datasheet plots in doc/plots from a signoff run (RUN=folder for another one)
 RUN ?= build/signoff/foytherm
 PLOT_VENV := build/plot-venv
 
-plots: layout $(PLOT_VENV)/installed
+plots: $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python scripts/plots.py $(RUN)
 
 # install matplotlib from PyPI in the project's own environment
