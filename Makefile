@@ -6,7 +6,7 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
 .PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop \
-  starts crossings-whole calibration-windows
+  starts crossings-whole calibration-windows flow
 
 all: logic
 
@@ -99,3 +99,7 @@ WHOLE_LOGS ?= $(wildcard build/signoff/*/spec/whole/*/command.log)
 calibration-windows: layout
 	python3 scripts/calibration_windows.py
 	python3 scripts/calibration_windows.py analyse $(WHOLE_LOGS)
+
+# OpenROAD flow of the logic on sky130hd into build/flow, 2 cores unless NUM_CORES says otherwise
+flow:
+	sh flow/run.sh
