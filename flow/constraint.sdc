@@ -7,6 +7,7 @@ set clock_period 500.0
 create_clock -name CLK -period $clock_period [get_ports CLK]
 
 # inputs and outputs
+# RST_N is asynchronous, but it gets an input delay so that check_setup does not report it.
 set input_delay [expr {0.2 * $clock_period}]
 set output_delay [expr {0.2 * $clock_period}]
 set_input_delay $input_delay -clock CLK [get_ports {RST_N D_LO D_HI TRIM[*]}]
