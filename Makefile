@@ -6,7 +6,7 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
 
 .PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop \
-  starts crossings-whole calibration-windows plots
+  starts crossings-whole calibration-windows plots flow
 
 all: logic
 
@@ -112,3 +112,7 @@ $(PLOT_VENV)/installed:
 	python3 -m venv $(PLOT_VENV)
 	$(PLOT_VENV)/bin/python -m pip install --quiet matplotlib==3.11.2
 	touch $@
+
+# OpenROAD flow of the logic on sky130hd into build/flow, 2 cores unless NUM_CORES says otherwise
+flow:
+	sh flow/run.sh
