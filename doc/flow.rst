@@ -170,7 +170,8 @@ flip-flops.
 
 The run took 23.0 minutes of wall time and 39.7 minutes of CPU time (user and system) on 2 cores,
 measured with ``/usr/bin/time`` while other jobs loaded the machine. Detailed routing took 14.2 minutes
-of it and global routing 3.6.
+of it and global routing 3.6. A second run, ``make flow``, printed the same figures in 19.9 minutes of
+wall time and 34.2 minutes of CPU time.
 
 LVS
 ---
