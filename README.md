@@ -7,7 +7,10 @@ temperature. A switched-current RSD cyclic converter of four current copiers dig
 own radix and offset at every power-up, and gives an 11-bit code every 13 us from a 2 MHz clock.
 
 All analog blocks are hand-written SPICE at transistor level on the kit's devices. The sequencer and
-decoder are synthesisable SystemVerilog, which runs in ngspice through d_cosim and Icarus Verilog.
+decoder are synthesisable SystemVerilog, which runs in ngspice through d_cosim and Icarus Verilog and
+goes through the stock OpenROAD flow (doc/flow.rst). A real-number model of the analog core
+(model/ft_model.sv) takes its parameters from block runs at each corner and carries the records that
+are too long for transistors. If you integrate the IP, read the datasheet (doc/datasheet.md) first.
 
 ```
                  +------------------- front end -------------------+
@@ -46,7 +49,13 @@ The 1:8 pair, the four copiers and the mirror array are simulated from their ext
 | Wrong decisions with S at Iref/8 from each level (project row) | 0 | 0 at every corner, and at 1.62 V on every corner | CI run, decision |
 | Copier error curvature over the held range (project row) | 0.5 LSB | 0.07 tt, 0.06 slow, 0.26 fast | CI run, copier_error |
 | Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.30 tt, 0.30 slow, 0.30 fast (process corners at 27 C), not met | CI run, noise |
-| Temperature error, supply shift, INL, model agreement | see the specification | not measured, the model is not built | |
+| Temperature error after the 27 C trim, -40 to 125 C, front end converted by the model | 3.0 C | 0.18 tt, 0.48 slow, 0.22 fast | CI run, accuracy |
+| The same over 30 mismatch samples at tt, mean plus three sigma | 3.0 C | 2.66 C | CI run, accuracy |
+| Reading shift from 1.62 to 1.98 V, front end converted by the model | 0.5 C | 0.35 tt, 0.48 slow, 0.45 fast | CI run, supply |
+| INL after calibration, model | 1 LSB | 0.17 tt, 0.09 slow, 0.42 fast | CI run, linearity |
+| Model against the transistor circuit at 27 C | 0.5 C | 0.12 tt, AGREE | CI run, whole |
+| Logic against the model, codes checked and failures | 500 codes, 0 failures | 600 codes, 0 failures | CI run, logic |
+| Routed logic, worst setup and hold slack at slow and fast with a 5 % derate, violations | 0 ns, 0 ns, 0 | 298.2 ns, 0.12 ns, 0 | CI run, flow |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
 
 The first-code row describes a normal power-up. A calibration that fails the decoder's check is
@@ -157,6 +166,8 @@ The project needs these on the PATH:
 | Yosys with read_slang | the logic's synthesis check |
 | Python 3 with pytest | measurement scripts and their tests |
 | Magic, netgen and KLayout | the drawn cells, their DRC, LVS and extraction |
+| OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` | the logic's flow on sky130hd |
+| matplotlib, from PyPI into build/plot-venv by `make plots` | the datasheet's plots |
 
 The process kit is sky130A under `$PDK_ROOT`. `.ci/run` installs Icarus Verilog and Python's venv
 module with apt-get where they are missing, and stops with a message if a tool that no registry serves
@@ -182,7 +193,8 @@ Longer runs are make targets whose results are recorded above: `make recovery`, 
 `make calibration-windows`. Their configurations are in runs/, which CI does not take, except
 those of make crossings and make calibration-windows, whose scripts write them into build/.
 `make blocks CORNER=slow` runs the block benches outside sign-off, with the copier headroom on the
-schematic.
+schematic. `make flow` runs the logic's OpenROAD flow into build/flow, and `make plots` draws the
+datasheet's plots into doc/plots from a signoff run folder (`RUN=`, by default build/signoff/foytherm).
 
 ## Sign-off and open items
 

@@ -66,7 +66,7 @@ transistor run the 1:8 pair, the four copiers and the mirror array are extracted
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Temperature error after the 27 C trim | -40 to 125 C, tt, slow, fast | | 0.18 | 0.48 | C | CI run, accuracy: transistor front end, converted by the model |
-| Temperature error after the 27 C trim, 3 sigma | 30 mismatch samples, tt | | | MISMATCH | C | CI run, accuracy: transistor front end, converted by the model |
+| Temperature error after the 27 C trim, 3 sigma | 30 mismatch samples, tt | | | 2.66 | C | CI run, accuracy: transistor front end, converted by the model |
 | Reading shift, 1.62 to 1.98 V | tt, slow, fast | | 0.35 | 0.48 | C | CI run, supply: transistor front end, converted by the model |
 | INL after calibration | codes 8 to 1911 at slow, 1957 at tt, 2008 at fast | | 0.17 | 0.42 | LSB | CI run, linearity: model |
 | Noise per conversion, 27 C | tt, slow, fast | | 0.30 | 0.30 | C rms | CI run, noise: estimate from .noise, not met (0.2 C) |
