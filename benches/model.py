@@ -104,6 +104,16 @@ VLH lvlhi 0 0.9
 
 CURRENT_NAMES = ("iinp", "iinn", "ia", "ib", "i0", "ical", "ioff")
 
+# output currents after an operating point, sourced currents positive
+CURRENT_LETS = """let ia = i(via)
+let ib = i(vib)
+let i0 = i(vi0)
+let iinp = i(vinp)
+let iinn = -i(vinn)
+let ical = i(vcal)
+let ioff = -i(voff)
+"""
+
 
 def frontend_deck(env, points):
     """Currents of the front end and mirror array at each (temperature, supply) point.
@@ -113,14 +123,7 @@ def frontend_deck(env, points):
     for k, (temp, vdd) in enumerate(points):
         steps.append(f"""alter VDD dc={vdd}
 dc temp {temp} {temp} 1
-let ia = i(via)
-let ib = i(vib)
-let i0 = i(vi0)
-let iinp = i(vinp)
-let iinn = -i(vinn)
-let ical = i(vcal)
-let ioff = -i(voff)
-echo "point {k} temp {temp} vdd {vdd} iinp $&iinp iinn $&iinn ia $&ia ib $&ib i0 $&i0 ical $&ical ioff $&ioff"
+{CURRENT_LETS}echo "point {k} temp {temp} vdd {vdd} iinp $&iinp iinn $&iinn ia $&ia ib $&ib i0 $&i0 ical $&ical ioff $&ioff"
 """)
     return f"""front end and mirror array at DC
 {includes(env)}

@@ -7,7 +7,6 @@ import collections
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
@@ -42,23 +41,9 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def includes(env, parents):
-    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    lines += [f".include {os.path.join(ROOT, 'spice', parent + '.spice')}" for parent in parents]
-    return "\n".join(lines)
+includes = model.includes
 
-
-MIRROR_LOADS = """* outputs held at the bus voltage of the copiers
-VIA ia 0 0.8
-VIB ib 0 0.8
-VI0 i0 0 0.8
-VINP iinp 0 0.8
-VINN iinn 0 0.8
-VCAL ical 0 0.8
-VOFF ioff 0 0.8
-VLL lvllo 0 0.9
-VLH lvlhi 0 0.9
-"""
+MIRROR_LOADS = "* outputs held at the bus voltage of the copiers\n" + model.MIRROR_LOADS
 
 
 def dc_deck(env):
@@ -71,14 +56,7 @@ XMIR ip ic ia ib i0 iinp iinn ical ioff lvllo lvlhi vbn vnc vdd 0 ft_mirror
 .control
 set num_threads=1
 op
-let ia = i(via)
-let ib = i(vib)
-let i0 = i(vi0)
-let iinp = i(vinp)
-let iinn = -i(vinn)
-let ical = i(vcal)
-let ioff = -i(voff)
-echo "dc ia = $&ia"
+{model.CURRENT_LETS}echo "dc ia = $&ia"
 echo "dc ib = $&ib"
 echo "dc i0 = $&i0"
 echo "dc iinp = $&iinp"
@@ -146,17 +124,7 @@ wrdata whole.txt {columns}
 
 
 def run_ngspice(deck_name, text, workdir):
-    path = os.path.join(workdir, deck_name)
-    with open(path, "w") as handle:
-        handle.write(text)
-    print(f"whole: running {deck_name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(path + ".log", "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^Error|fatal", log, re.MULTILINE | re.IGNORECASE):
-        sys.exit(f"whole: {deck_name} failed, see {path}.log")
-    return log
+    return model.run_ngspice({"SIGNOFF_DIR": workdir, "label": "whole"}, deck_name, text)
 
 
 def dc_currents(log):
