@@ -1,5 +1,6 @@
 """converter model runs for the command benches"""
 
+import glob
 import os
 import re
 import subprocess
@@ -10,9 +11,8 @@ import measure  # noqa: E402
 
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
-MODEL_SOURCES = ["model/ft_model.sv", "rtl/ft_logic.sv", "rtl/ft_reset_sync.sv", "rtl/ft_sequencer.sv",
-                 "rtl/ft_decoder.sv", "rtl/ft_divider.sv", "rtl/ft_calibration_check.sv",
-                 "tests/rtl/ft_model_run.sv"]
+LOGIC = sorted(name for name in glob.glob(os.path.join(ROOT, "rtl", "*.sv")) if not name.endswith("_cosim.sv"))
+MODEL_SOURCES = [os.path.join(ROOT, "model", "ft_model.sv"), *LOGIC, os.path.join(ROOT, "tests", "rtl", "ft_model_run.sv")]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -201,7 +201,7 @@ def write_params(env, name, currents, parts, noise=True):
 # model runs in Icarus
 def compile_model(env):
     image = os.path.join(env["SIGNOFF_DIR"], "model_run.vvp")
-    command = ["iverilog", "-g2012", "-o", image, "-s", "ft_model_run"] + [os.path.join(ROOT, s) for s in MODEL_SOURCES]
+    command = ["iverilog", "-g2012", "-o", image, "-s", "ft_model_run", *MODEL_SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         fail(env, f"iverilog failed: {result.stdout}{result.stderr}")
