@@ -53,7 +53,7 @@ The 1:8 pair, the four copiers and the mirror array are simulated from their ext
 | The same over 30 mismatch samples at tt, mean plus three sigma | 3.0 C | 2.66 C | CI run, accuracy |
 | Reading shift from 1.62 to 1.98 V, front end converted by the model | 0.5 C | 0.35 tt, 0.48 slow, 0.45 fast | CI run, supply |
 | INL after calibration, model | 1 LSB | 0.17 tt, 0.09 slow, 0.42 fast | CI run, linearity |
-| Model against the transistor circuit at 27 C | 0.5 C | 0.12 tt, AGREE | CI run, whole |
+| Model against the transistor circuit at 27 C | 0.5 C | 0.12 at tt, slow and fast (one LSB each) | CI run, whole |
 | Logic against the model, codes checked and failures | 500 codes, 0 failures | 600 codes, 0 failures | CI run, logic |
 | Routed logic, worst setup and hold slack at slow and fast with a 5 % derate, violations | 0 ns, 0 ns, 0 | 298.2 ns, 0.12 ns, 0 | CI run, flow |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
@@ -84,11 +84,13 @@ One whole-circuit run (57 us, about 600 devices and the logic) took 13.5 CPU min
 otherwise idle machine, measured with `/usr/bin/time` on `make main` in a fresh clone, which also builds
 the logic and the drawn cells and extracts them. The whole bench relaxes reltol to 3e-4 in its own
 deck, which gave the same digits in every conversion as the configuration's 1e-4 at tt, slow and fast
-(doc/failures.rst). At slow and fast earlier runs took 16.6 and 16.2 CPU minutes while every core was
-busy. The whole `.ci/run` of 5f2d4e0 on a clean clone with an empty HOME took 30.8 minutes on 8 cores
-and 204.5 CPU minutes (user and system), measured with `/usr/bin/time`, against the 30 minutes and
-160 CPU minutes aimed at, so the run time stays listed in signoff/pending. That run gave the same
-digits in every conversion as the single runs recorded on this page.
+(doc/failures.rst). It now also runs the copier error and decision benches for the model beside its
+transient, which adds about 4 CPU minutes but no wall time. The model benches (accuracy, supply and
+linearity) take about 5 CPU minutes each, most of it in those two block benches, and accuracy runs 33
+times. The logic's OpenROAD flow takes about 40 CPU minutes on 2 cores. The `.ci/run` of 577c7f7 on a
+clean clone with an empty HOME took 55.4 minutes on 8 cores and 348 CPU minutes (user and system),
+measured with `/usr/bin/time`, against the 30 minutes and 160 CPU minutes aimed at, so the run time
+stays listed in signoff/pending.
 
 ## Layout
 

@@ -58,8 +58,8 @@ The clock and reset were simulated through 100 ohm source impedances with 2 ns e
 ## Electrical characteristics
 
 Each figure names the run that made it and whether it comes from the model, the schematic or the
-extracted layout. "CI run" is `signoff run signoff/foytherm.toml` as `.ci/run` makes it on a clean
-clone. The corners are tt (27 C, 1.8 V), slow (ss, -40 C, 1.62 V) and fast (ff, 125 C, 1.98 V). In every
+extracted layout. "CI run" is `signoff run signoff/foytherm.toml` as `.ci/run` made it on a clean
+clone of 577c7f7, and the plots on this page come from that run's folder (doc/plots/sources.txt). The corners are tt (27 C, 1.8 V), slow (ss, -40 C, 1.62 V) and fast (ff, 125 C, 1.98 V). In every
 transistor run the 1:8 pair, the four copiers and the mirror array are extracted from their layouts
 (capacitance only) and the op-amps, comparators and switch drivers are schematics.
 
@@ -75,7 +75,7 @@ transistor run the 1:8 pair, the four copiers and the mirror array are extracted
 | Conversion time | | | 13.5 | | us | 27 CLK periods |
 | Resolution | at 27 C | | 0.118 | | C/LSB | nominal transfer |
 | Calibrated code against an ideal converter | tt, slow, fast, and 27 C on every corner | | 0.16 | 0.16 | C | CI run, whole: transistor circuit |
-| Model against the transistor circuit | 27 C, every corner | | 0.12 | AGREE | C | CI run, whole |
+| Model against the transistor circuit | 27 C, every corner | | 0.12 | 0.12 | C | CI run, whole |
 
 The noise figure is an estimate, because ngspice's devices are silent in transient. It weights the
 .noise spectra of the front end, the mirror array and the copiers by the copier's own simulated
@@ -139,7 +139,7 @@ the next reset, so a system should not trust CODE while READY is low.
 | ft_pnp_pair | 383 um2 | drawn |
 | ft_copier | 6,164 um2 each, four used | drawn |
 | ft_mirror | 35,565 um2 | drawn |
-| ft_logic | LOGIC_AREA | OpenROAD flow, sky130hd (doc/flow.rst) |
+| ft_logic | 43,119 um2 of standard cells, 4443 cells after synthesis | OpenROAD flow, sky130hd (doc/flow.rst) |
 
 The op-amps, comparators and switch drivers are not drawn yet.
 
