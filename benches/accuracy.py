@@ -13,6 +13,8 @@ def main():
     transfer = model.load_transfer()
 
     # front end and mirror array over temperature, and the corner's converter
+    # The copier and decision benches run at the corner's own temperature and supply, and their
+    # parameters serve every temperature of the sweep.
     currents = model.frontend_currents(env, [(temp, vdd) for temp in TEMPS])
     parts = model.converter(env)
     image = model.compile_model(env)

@@ -85,7 +85,7 @@ otherwise idle machine, measured with `/usr/bin/time` on `make main` in a fresh 
 the logic and the drawn cells and extracts them. The whole bench relaxes reltol to 3e-4 in its own
 deck, which gave the same digits in every conversion as the configuration's 1e-4 at tt, slow and fast
 (doc/failures.rst). It now also runs the copier error and decision benches for the model beside its
-transient, which adds about 4 CPU minutes but no wall time. The model benches (accuracy, supply and
+transient, which adds about 4 CPU minutes. The model benches (accuracy, supply and
 linearity) take about 5 CPU minutes each, most of it in those two block benches, and accuracy runs 33
 times. The logic's OpenROAD flow takes about 40 CPU minutes on 2 cores. The `.ci/run` of 577c7f7 on a
 clean clone with an empty HOME took 55.4 minutes on 8 cores and 348 CPU minutes (user and system),

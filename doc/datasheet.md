@@ -166,6 +166,8 @@ circuit, with these parameters:
 | cal_noise | rms of the calibration input's frozen error of each power-up, drawn from a seeded generator | noise bench (0.40 LSB at tt) |
 
 The accuracy, supply, linearity and whole benches make these parameters at their own corner and write
-them into their run folder (model.params). The logic bench checks 600 codes of the RTL on the model
+them into their run folder (model.params). The copier and decision benches run at the corner's own
+temperature and supply, so the accuracy sweep and the supply bench apply them at every temperature and
+supply they convert, and only the front-end currents follow the sweep. The logic bench checks 600 codes of the RTL on the model
 against the model's real-number prediction within 3 LSB, which covers the calibration noise at three
 sigma at the low end of the code range.
