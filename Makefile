@@ -4,6 +4,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/foytherm.toml
 LOGIC_SOURCES := $(wildcard rtl/*.sv)
 VVP := build/logic/ft_logic_cosim.vvp
+# the whole bench's wrapper around the logic for d_cosim, not synthesised
+COSIM_WRAPPER := benches/ft_logic_cosim.sv
 
 .PHONY: all logic test main signoff transfer clean blocks layout crossings recovery mismatch mismatch-loop \
   starts crossings-whole calibration-windows plots flow
@@ -13,9 +15,9 @@ all: logic
 # co-simulation image of the logic for ngspice's d_cosim
 logic: $(VVP)
 
-$(VVP): $(LOGIC_SOURCES)
+$(VVP): $(LOGIC_SOURCES) $(COSIM_WRAPPER)
 	mkdir -p build/logic
-	iverilog -g2012 -o $@ -s ft_logic_cosim $(LOGIC_SOURCES)
+	iverilog -g2012 -o $@ -s ft_logic_cosim $(LOGIC_SOURCES) $(COSIM_WRAPPER)
 
 # project tests (measurement scripts, logic test benches and mutants)
 test: logic
@@ -83,9 +85,9 @@ mismatch: logic layout
 starts: logic layout build/logic/ft_logic_unknown_start.vvp
 	$(SIGNOFF) run -j 6 runs/starts.toml
 
-build/logic/ft_logic_unknown_start.vvp: $(LOGIC_SOURCES) tests/cases/ft_logic_unknown_start.sv
+build/logic/ft_logic_unknown_start.vvp: $(LOGIC_SOURCES) $(COSIM_WRAPPER) tests/cases/ft_logic_unknown_start.sv
 	mkdir -p build/logic
-	iverilog -g2012 -o $@ -s ft_logic_unknown_start $(LOGIC_SOURCES) tests/cases/ft_logic_unknown_start.sv
+	iverilog -g2012 -o $@ -s ft_logic_unknown_start $(LOGIC_SOURCES) $(COSIM_WRAPPER) tests/cases/ft_logic_unknown_start.sv
 
 # whole circuit at ss and ff, -40, 27 and 125 C and 1.62 V (about 100 CPU minutes)
 crossings-whole: logic layout

@@ -11,7 +11,7 @@ import measure  # noqa: E402
 
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
-LOGIC = sorted(name for name in glob.glob(os.path.join(ROOT, "rtl", "*.sv")) if not name.endswith("_cosim.sv"))
+LOGIC = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
 MODEL_SOURCES = [os.path.join(ROOT, "model", "ft_model.sv"), *LOGIC, os.path.join(ROOT, "tests", "rtl", "ft_model_run.sv")]
 
 SPICEINIT = """set num_threads=1

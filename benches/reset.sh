@@ -4,6 +4,6 @@ set -e
 work="${SIGNOFF_DIR:-build/logic/reset}"
 mkdir -p "$work"
 echo "reset: compiling"
-iverilog -g2012 -s reset_tb -o "$work/reset_tb.vvp" $(ls rtl/*.sv | grep -v ft_logic_cosim) tests/rtl/reset_tb.sv
+iverilog -g2012 -s reset_tb -o "$work/reset_tb.vvp" rtl/*.sv tests/rtl/reset_tb.sv
 echo "reset: running"
 vvp -n "$work/reset_tb.vvp"

@@ -300,6 +300,36 @@ No code at ss, 27 C, 1.62 V in a second CI run
    trigger is not found. The whole bench now ends a run without VALID with the digit streams in its
    error message, which signoff prints, and stops with a message when the transient ends early.
 
+No code at ss, 27 C, 1.62 V in a third CI run
+   The CI run of ff57843 failed the same way, and this time the error line kept the streams:
+   calibration A 0202020202020, calibration B 2021111112101 and the repeated calibration A
+   1221110110121, so the check had rejected the first pair and the repeat, after the bench's 57 us,
+   was good. The cause is in ngspice 45's d_cosim code model, not in the circuit. d_cosim posts an
+   output bit only when it differs from the bit's rotating storage, and it never initialises that
+   storage (cfunc.mod allocates it with cm_event_alloc(1, ...) and reads it in its output loop).
+   valgrind on a copy of this bench's deck (slow, 27 C) cut to 3 ns reports 74 conditional jumps on
+   uninitialised heap memory in that loop of digital.cm. A bit whose first value, or first rise,
+   matches what the heap left there is never posted: its node keeps the code model's initial ZERO,
+   and a switch stays open through its first pulse. The heap's contents depend on the run's allocations
+   (paths, environment, machine), so a run here and the same run in CI can differ. Here it was not
+   reproduced: a clone at CI's path (/check/work/main, run folder slow_temp_27), setarch -R and two
+   loaded cores all gave 769.
+   The mechanism was shown with diagnostic wrappers (not kept) that drop what d_cosim can drop, on
+   the whole bench at slow, 27 C: the first pulse of SEND_A1 or of SEND_A2 lost gives calibration A
+   1220202020202, no VALID by 57 us and a good repeat (1221110122111), the CI pattern; the first
+   pulse of I0_B lost gives calibration A 0.125 of full scale off, also rejected; all six dumps left
+   open until their first change give good calibrations but a first code of 733 against an ideal
+   770.03 (4.2 C), because Iin floats until the first temperature sample; ICAL_D and IOFF_D alone,
+   or I0_D, IA_D and IB_D, change only the last digits (769 or 770). The whole bench's wrapper,
+   now benches/ft_logic_cosim.sv so that rtl/ holds only synthesisable logic, makes every output
+   unknown for the first nanosecond, while VDD is still at zero. At 1 ns every bit changes from
+   unknown to 0 or 1, which differs from the storage whether d_cosim wrote the unknown there or the
+   heap happened to read the same, so every bit is posted then, and every later comparison is with
+   values that d_cosim wrote itself. With it the
+   run at slow, 27 C gives 769 against 770.03. tests/test_logic.py checks the wrapper (unknown at
+   0.5 ns, the reset's dumps at 2 ns). The stream of the run of 1f2edce (2202020202020) has the
+   same form; that run was not repeated here.
+
 Calibration check rejecting a good calibration at ss, 125 C, 1.62 V
    The first windows of the calibration check (radix error below 2^-7, calibration B within 12 LSB
    of A plus one unit) came from the corners' whole runs and a model of the other conditions. make

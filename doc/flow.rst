@@ -5,7 +5,7 @@ The sequencer and decoder (``ft_logic`` in rtl/ft_logic.sv and its submodules) a
 SystemVerilog to a routed sky130hd layout by the stock OpenROAD flow (ORFS), run out of its install in
 ``$FLOW_HOME``. The flow is timed at a slow and a fast corner with a 5 % derate. Its worst slack and its
 violations are judged by the rows flow_setup, flow_hold and flow_violations of
-signoff/foytherm.limits.toml, and its cell area is recorded. The co-simulation wrapper rtl/ft_logic_cosim.sv is not synthesised.
+signoff/foytherm.limits.toml, and its cell area is recorded. The co-simulation wrapper benches/ft_logic_cosim.sv is not synthesised.
 
 Running the flow
 ----------------

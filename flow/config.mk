@@ -7,7 +7,7 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
 # sources
-export VERILOG_FILES = $(filter-out %/ft_logic_cosim.sv,$(wildcard $(PROJECT_DIR)/rtl/ft_*.sv))
+export VERILOG_FILES = $(wildcard $(PROJECT_DIR)/rtl/ft_*.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # synthesis

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BUILD = ROOT / "build" / "logic"
 FAULTS = ROOT / "tests" / "faults"
+COSIM_WRAPPER = ROOT / "benches" / "ft_logic_cosim.sv"
 STREAM_CASES = ROOT / "tests" / "cases" / "calibration_streams.txt"
 MUTANTS = ["logic_swapped_digit_sign", "logic_weight_factor_two"]
 
@@ -28,7 +29,7 @@ def run(command, **options):
 
 
 def rtl_sources(folder):
-    return sorted(str(path) for path in folder.glob("*.sv") if path.name != "ft_logic_cosim.sv")
+    return sorted(str(path) for path in folder.glob("*.sv"))
 
 
 def simulate(rtl_folder, top, bench, work, *plusargs):
@@ -100,10 +101,24 @@ def test_synthesis():
     assert result.returncode == 0, result.stderr[-2000:]
 
 
+def test_cosim_wrapper_posts_every_output():
+    # Unknown until 1 ns, then the idle switches of the reset, so that d_cosim posts every bit.
+    work = BUILD / "cosim_post"
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "cosim_post_tb.vvp"
+    built = run(["iverilog", "-g2012", "-s", "cosim_post_tb", "-o", str(image),
+                 *rtl_sources(RTL), str(COSIM_WRAPPER),
+                 str(ROOT / "tests" / "rtl" / "cosim_post_tb.sv")])
+    assert built.returncode == 0, built.stderr
+    result = run(["vvp", "-n", str(image)], cwd=work)
+    assert result.returncode == 0
+    assert figures(result.stdout)["failures"] == 0
+
+
 def test_cosim_smoke():
     BUILD.mkdir(parents=True, exist_ok=True)
     built = run(["iverilog", "-g2012", "-s", "ft_logic_cosim",
-                 "-o", str(BUILD / "ft_logic_cosim.vvp"), *sorted(str(p) for p in RTL.glob("*.sv"))])
+                 "-o", str(BUILD / "ft_logic_cosim.vvp"), *rtl_sources(RTL), str(COSIM_WRAPPER)])
     assert built.returncode == 0, built.stderr
 
     result = run(["ngspice", "-b", "tests/cases/cosim_smoke.sp"], cwd=ROOT, timeout=300)

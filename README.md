@@ -163,7 +163,7 @@ The project needs these on the PATH:
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
-| ngspice 45 with XSPICE and its `ivlng` library | every bench, and the logic in d_cosim |
+| ngspice 45 with XSPICE and its `ivlng` library | every bench, and the logic in d_cosim through the wrapper benches/ft_logic_cosim.sv, whose outputs read unknown for the first nanosecond so that d_cosim posts each of them once (doc/failures.rst, "No code at ss, 27 C, 1.62 V in a third CI run") |
 | Icarus Verilog (`iverilog`, `vvp`) | the logic image for d_cosim and the logic test benches |
 | Yosys with read_slang | the logic's synthesis check |
 | Python 3 with pytest | measurement scripts and their tests |
