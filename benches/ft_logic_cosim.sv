@@ -29,7 +29,8 @@ module ft_logic_cosim (
     // d_cosim (ngspice 45, cfunc.mod) posts an output bit only when it differs from the bit's
     // rotating storage, and it never initialises that storage (cm_event_alloc(1, ...)), so the
     // first comparison reads leftover heap memory (valgrind: 74 uninitialised reads in
-    // digital.cm's output loop on the whole bench's deck). A bit whose first value matches that
+    // digital.cm's output loop on a copy of the whole bench's deck cut to 3 ns). A bit whose
+    // first value matches that
     // memory is never posted, and its node keeps the code model's initial ZERO until the bit
     // first changes: a dump switch that should be on from time zero would then leave its source
     // open until calibration A, or a transfer switch miss its first pulse. The memory depends on

@@ -316,7 +316,8 @@ No code at ss, 27 C, 1.62 V in a third CI run
    loaded cores all gave 769.
    The mechanism was shown with diagnostic wrappers (not kept) that drop what d_cosim can drop, on
    the whole bench at slow, 27 C: the first pulse of SEND_A1 or of SEND_A2 lost gives calibration A
-   1220202020202, no VALID by 57 us and a good repeat (1221110122111), the CI pattern; the first
+   1220202020202, no VALID by 57 us and a good repeat (1221110122111), the same diverging form
+   as CI's stream, which went out of range one digit earlier; the first
    pulse of I0_B lost gives calibration A 0.125 of full scale off, also rejected; all six dumps left
    open until their first change give good calibrations but a first code of 733 against an ideal
    770.03 (4.2 C), because Iin floats until the first temperature sample; ICAL_D and IOFF_D alone,
@@ -325,8 +326,8 @@ No code at ss, 27 C, 1.62 V in a third CI run
    unknown for the first nanosecond, while VDD is still at zero. At 1 ns every bit changes from
    unknown to 0 or 1, which differs from the storage whether d_cosim wrote the unknown there or the
    heap happened to read the same, so every bit is posted then, and every later comparison is with
-   values that d_cosim wrote itself. With it the
-   run at slow, 27 C gives 769 against 770.03. tests/test_logic.py checks the wrapper (unknown at
+   values that d_cosim wrote itself. With it the whole bench at slow, 27 C gives 769 against
+   770.03, in a signoff sim run here and in the .ci/run of 5cdbf89 on a clean clone. tests/test_logic.py checks the wrapper (unknown at
    0.5 ns, the reset's dumps at 2 ns). The stream of the run of 1f2edce (2202020202020) has the
    same form; that run was not repeated here.
 
