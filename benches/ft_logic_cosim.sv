@@ -29,16 +29,15 @@ module ft_logic_cosim (
     // d_cosim (ngspice 45, cfunc.mod) posts an output bit only when it differs from the bit's
     // rotating storage, and it never initialises that storage (cm_event_alloc(1, ...)), so the
     // first comparison reads leftover heap memory (valgrind: 74 uninitialised reads in
-    // digital.cm's output loop on a copy of the whole bench's deck cut to 3 ns). A bit whose
-    // first value matches that
-    // memory is never posted, and its node keeps the code model's initial ZERO until the bit
-    // first changes: a dump switch that should be on from time zero would then leave its source
-    // open until calibration A, or a transfer switch miss its first pulse. The memory depends on
-    // the run's heap, so on the machine and the paths. Unknown outputs for the first nanosecond,
-    // with VDD still at zero, make every bit change from unknown to 0 or 1 at 1 ns. After time
-    // zero the storage reads unknown for every bit, whether d_cosim wrote it or the heap held the
-    // same, so every bit is posted at 1 ns and every later change is compared with values that
-    // d_cosim wrote itself (doc/failures.rst).
+    // digital.cm's output loop on a copy of the whole bench's deck cut to 3 ns). A bit whose first
+    // value matches that memory is never posted, and its node keeps the code model's initial ZERO
+    // until the bit first changes: a dump switch that should be on from time zero would then leave
+    // its source open until calibration A, or a transfer switch miss its first pulse. The memory
+    // depends on the run's heap, so on the machine and the paths. Unknown outputs for the first
+    // nanosecond, with VDD still at zero, make every bit change from unknown to 0 or 1 at 1 ns.
+    // After time zero the storage reads unknown for every bit, whether d_cosim wrote it or the
+    // heap held the same, so every bit is posted at 1 ns and every later change is compared with
+    // values that d_cosim wrote itself (doc/failures.rst).
     initial #1 posted = 1'b1;
 
     assign out_switches = posted ? switches : 'x;
