@@ -5,6 +5,7 @@ import model
 
 TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 TRIM_TEMP = 27
+POWER_UP_TEMPS = [-40, 125]
 
 
 def main():
@@ -41,6 +42,20 @@ def main():
         print(f"reading_{k} = {reading:.3f}")
     print(f"trim_lsb = {trim}")
     print(f"error_c = {max(abs(e) for e in errors):.3f}")
+
+    # read every other temperature with the calibration of a power-up at either end
+    pairs = [(start, k) for start in POWER_UP_TEMPS for k, temp in enumerate(TEMPS) if temp != start]
+    cases = [(f"p{start}t{TEMPS[k]}", currents[TEMPS.index(start)], currents[k], trim) for start, k in pairs]
+    codes, _ = model.run_model(env, image, params, cases, log_name="held.log")
+    held = []
+    for (start, k), (name, *_) in zip(pairs, cases):
+        code = codes[name][0]
+        reading = model.measure.temperature(code, transfer)
+        held.append(reading - TEMPS[k])
+        print(f"accuracy: power-up at {start} C, read at {TEMPS[k]} C")
+        print(f"held_code_{len(held) - 1} = {code}")
+        print(f"held_reading_{len(held) - 1} = {reading:.3f}")
+    print(f"held_error_c = {max(abs(e) for e in held):.3f}")
 
 
 if __name__ == "__main__":

@@ -208,15 +208,28 @@ def compile_model(env):
     return image
 
 
+def case_line(case):
+    """One line of a cases file: name, each set of currents, trim."""
+    name, *sets, trim = case
+    values = " ".join(f"{currents[key]:.9e}" for currents in sets for key in CURRENT_NAMES)
+    return f"{name} {values} {trim}\n"
+
+
 def run_model(env, image, params, cases, extra=(), log_name="model.log"):
-    """Convert each case with the RTL and the model; returns {name: [codes]}, {name: predicted}."""
+    """Convert each case with the RTL and the model; returns {name: [codes]}, {name: predicted}.
+
+    A case is (name, currents, trim), or (name, power-up currents, read currents, trim) for a reading
+    taken with the calibration of a power-up on other currents."""
+    moved = {len(case) for case in cases} == {4}
+    if not moved and {len(case) for case in cases} != {3}:
+        fail(env, "the model's cases mix plain and moved readings")
     cases_path = os.path.join(env["SIGNOFF_DIR"], log_name.replace(".log", ".cases"))
     with open(cases_path, "w") as handle:
-        for name, currents, trim in cases:
-            values = " ".join(f"{currents[key]:.9e}" for key in CURRENT_NAMES)
-            handle.write(f"{name} {values} {trim}\n")
+        handle.writelines(case_line(case) for case in cases)
     seed = int(env["SIGNOFF_SEED"])
     command = ["vvp", "-n", image, f"+model_params={params}", f"+cases={cases_path}", f"+model_seed={seed}", *extra]
+    if moved:
+        command.append("+moved")
     print(f"{env['label']}: running the model on {len(cases)} cases", flush=True)
     result = subprocess.run(command, capture_output=True, text=True, cwd=env["SIGNOFF_DIR"])
     log = result.stdout + result.stderr
@@ -225,7 +238,7 @@ def run_model(env, image, params, cases, extra=(), log_name="model.log"):
     if result.returncode != 0 or re.search(r"FATAL|ERROR", log):
         fail(env, f"the model run failed, see {log_name}")
     try:
-        codes, predicted = parse_cases(log, [name for name, _, _ in cases])
+        codes, predicted = parse_cases(log, [case[0] for case in cases])
     except measure.MeasureError as error:
         fail(env, f"{error}, see {log_name}")
     return codes, predicted

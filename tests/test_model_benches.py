@@ -4,7 +4,9 @@ import bisect
 import math
 import os
 import statistics
+import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +15,7 @@ import linearity  # noqa: E402
 import model  # noqa: E402
 
 MeasureError = model.measure.MeasureError
+TYPICAL_PARAMS = Path(__file__).resolve().parent / "cases" / "model_typical.params"
 
 
 # ramps with a known transfer
@@ -96,3 +99,48 @@ def test_trim_moves_the_code_onto_the_transfer():
 def test_trim_is_clamped_to_the_pins():
     assert model.trim_at(1000, transfer()) == 127
     assert model.trim_at(1600, transfer()) == -128
+
+
+# readings with the calibration of another power-up
+def run_moved_cases(tmp_path, lines):
+    image = tmp_path / "model_run.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "ft_model_run", *model.MODEL_SOURCES],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    cases = tmp_path / "moved.cases"
+    cases.write_text("".join(lines))
+    print(f"running {len(lines)} moved cases", flush=True)
+    return subprocess.run(["vvp", "-n", str(image), f"+model_params={TYPICAL_PARAMS}", f"+cases={cases}",
+                           "+model_seed=1", "+moved"], capture_output=True, text=True, cwd=tmp_path)
+
+
+def typical_currents():
+    values = {}
+    for line in TYPICAL_PARAMS.read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if len(fields) == 2 and fields[0] in model.CURRENT_NAMES:
+            values[fields[0]] = float(fields[1])
+    return values
+
+
+def test_moved_reading_follows_the_offset_change(tmp_path):
+    # IOFF raised by 4 Iref / 1024 after calibration lowers the code by 8, twice its own share of S.
+    power_up = typical_currents()
+    step = 4 * (power_up["ia"] + power_up["ib"]) / 1024
+    higher = dict(power_up, ioff=power_up["ioff"] + step)
+    lower = dict(power_up, ioff=power_up["ioff"] - step)
+    lines = [model.case_line(("same", power_up, power_up, 0)),
+             model.case_line(("up", power_up, higher, 0)),
+             model.case_line(("down", power_up, lower, 0))]
+    result = run_moved_cases(tmp_path, lines)
+    assert result.returncode == 0, result.stdout[-2000:]
+    codes, _ = model.parse_cases(result.stdout, ["same", "up", "down"])
+    assert codes["up"][0] - codes["same"][0] == pytest.approx(-8, abs=1)
+    assert codes["down"][0] - codes["same"][0] == pytest.approx(8, abs=1)
+
+
+def test_moved_reading_fails_on_a_short_line(tmp_path):
+    power_up = typical_currents()
+    result = run_moved_cases(tmp_path, [model.case_line(("plain", power_up, 0))])
+    assert result.returncode != 0 or "FATAL" in result.stdout
+    assert "seven read currents" in result.stdout + result.stderr

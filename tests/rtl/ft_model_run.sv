@@ -43,11 +43,14 @@ module ft_model_run;
 
     // Input current of each conversion whose code is still to come
     real  sampled [$];
+    real  sampled_at [$];
+    real  last_sample_time;
     event sample_closed;
 
     always @(negedge iin_on)
         if (rst_n === 1'b1) begin
             sampled.push_back(model.iinp);
+            sampled_at.push_back($realtime);
             -> sample_closed;
         end
 
@@ -81,6 +84,7 @@ module ft_model_run;
 
         rst_n = 1'b0;
         sampled.delete();
+        sampled_at.delete();
         repeat (RESET_PERIODS) @(negedge clk);
         show_streams = 1'b1;
         rst_n = 1'b1;
@@ -113,7 +117,8 @@ module ft_model_run;
     task automatic predict(string name, output real iinp, output real predicted);
         if (sampled.size() == 0)
             $fatal(1, "%s: a code came without a sampled input", name);
-        iinp      = sampled.pop_front();
+        iinp             = sampled.pop_front();
+        last_sample_time = sampled_at.pop_front();
         predicted = model.ideal_code(iinp, model.iinn, model.ia, model.ib, model.ical, model.ioff,
                                      $signed(trim));
     endtask
@@ -131,6 +136,35 @@ module ft_model_run;
             predict(name, sampled_iinp, predicted);
             $display("case %s code %0d predicted %.2f ready %0d", name, code, predicted, ready);
         end
+    endtask
+
+    // Power up on one set of currents, then read another with that calibration
+    // A conversion under way when the currents change is not reported. The code reported is the
+    // first whose input sample closed on the new currents.
+    task automatic run_moved(string name, real iinp, iinn, ia, ib, i0, ical, ioff,
+                             real read_iinp, read_iinn, read_ia, read_ib, read_i0, read_ical, read_ioff,
+                             int trim_value);
+        real sampled_iinp, predicted, moved_at;
+        int  codes_after;
+
+        model.set_currents(iinp, iinn, ia, ib, i0, ical, ioff);
+        trim = 8'(trim_value);
+        power_up(name);
+        predict(name, sampled_iinp, predicted);
+
+        // Change the currents on a falling edge, where the model memorizes nothing
+        @(negedge clk);
+        model.set_currents(read_iinp, read_iinn, read_ia, read_ib, read_i0, read_ical, read_ioff);
+        moved_at    = $realtime;
+        codes_after = 0;
+        do begin
+            next_code(name);
+            predict(name, sampled_iinp, predicted);
+            codes_after++;
+            if (codes_after > 3)
+                $fatal(1, "%s: no conversion sampled the new currents within three codes", name);
+        end while (last_sample_time <= moved_at);
+        $display("case %s code %0d predicted %.2f ready %0d", name, code, predicted, ready);
     endtask
 
     // Power up on the first case, then step iinp once a conversion
@@ -170,13 +204,15 @@ module ft_model_run;
         string path, line, name, text, ramp_text;
         int    file, fields, codes, number, cases, trim_value, count;
         real   iinp, iinn, ia, ib, i0, ical, ioff, start, stop;
-        logic  ramp;
+        real   read_iinp, read_iinn, read_ia, read_ib, read_i0, read_ical, read_ioff;
+        logic  ramp, moved;
 
         if (!$value$plusargs("cases=%s", path))
             $fatal(1, "no cases given (+cases=FILE)");
         codes = 1;
         if ($value$plusargs("codes=%d", codes) && codes < 1)
             $fatal(1, "+codes=%0d asks for no code", codes);
+        moved = $test$plusargs("moved");
         ramp = 1'b0;
         if ($value$plusargs("ramp=%s", ramp_text)) begin
             if ($sscanf(ramp_text, "%f,%f,%d", start, stop, count) != 3 || count < 1)
@@ -199,12 +235,21 @@ module ft_model_run;
             if ($sscanf(line, "%s", name) < 1 || name == "" || name[0] == "#")
                 continue;
 
-            // Read name, seven currents and the trim
-            text   = "";
-            fields = $sscanf(line, "%s %f %f %f %f %f %f %f %d %s", name, iinp, iinn, ia, ib, i0, ical,
-                             ioff, trim_value, text);
-            if (fields != 9)
-                $fatal(1, "%s line %0d is not 'name iinp iinn ia ib i0 ical ioff trim': %s", path, number, line);
+            // Read name, seven currents (seven more to read under +moved) and the trim
+            text = "";
+            if (moved) begin
+                fields = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %f %f %f %f %d %s", name,
+                                 iinp, iinn, ia, ib, i0, ical, ioff, read_iinp, read_iinn, read_ia,
+                                 read_ib, read_i0, read_ical, read_ioff, trim_value, text);
+                if (fields != 16)
+                    $fatal(1, "%s line %0d is not 'name, seven power-up currents, seven read currents, trim': %s",
+                           path, number, line);
+            end else begin
+                fields = $sscanf(line, "%s %f %f %f %f %f %f %f %d %s", name, iinp, iinn, ia, ib, i0, ical,
+                                 ioff, trim_value, text);
+                if (fields != 9)
+                    $fatal(1, "%s line %0d is not 'name iinp iinn ia ib i0 ical ioff trim': %s", path, number, line);
+            end
             if (trim_value < -128 || trim_value > 127)
                 $fatal(1, "%s line %0d: trim %0d is outside -128 to 127", path, number, trim_value);
             cases++;
@@ -213,7 +258,11 @@ module ft_model_run;
                 run_ramp(name, iinp, iinn, ia, ib, i0, ical, ioff, trim_value, start, stop, count);
                 break;
             end
-            run_case(name, iinp, iinn, ia, ib, i0, ical, ioff, trim_value, codes);
+            if (moved)
+                run_moved(name, iinp, iinn, ia, ib, i0, ical, ioff, read_iinp, read_iinn, read_ia, read_ib,
+                          read_i0, read_ical, read_ioff, trim_value);
+            else
+                run_case(name, iinp, iinn, ia, ib, i0, ical, ioff, trim_value, codes);
         end
         $fclose(file);
 
