@@ -94,7 +94,7 @@ crossings-whole: logic layout
 	$(SIGNOFF) run -j 6 runs/crossings_whole.toml
 
 # calibration check windows: calibration currents and copier error at the corners and crossings, the
-# currents over 30 mismatch samples at tt, slow and fast (an estimate of 70 CPU minutes, not timed), then the windows
+# currents over 30 mismatch samples at tt, slow and fast (about 15 CPU minutes), then the windows
 # against the whole bench's logs
 WHOLE_LOGS ?= $(wildcard build/signoff/*/spec/whole/*/command.log)
 

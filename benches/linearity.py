@@ -33,8 +33,7 @@ def measure_inl(samples, edge=EDGE_CODES, min_codes=MIN_CODES):
     """INL of each code transition against the best straight line, in LSB of that line.
 
     samples are (input, code) pairs of a rising ramp. The codes that the ramp reaches are judged,
-    less edge codes at each end. The converter's input range ends where the raw residue does, so
-    the calibrated codes stop short of 2047 by calibration A's offset (about 83 LSB at tt)."""
+    less edge codes at each end."""
     if len(samples) < 2:
         raise model.measure.MeasureError("the ramp holds fewer than two conversions")
     codes = [c for _, c in samples]

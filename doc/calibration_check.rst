@@ -31,27 +31,26 @@ V0 has 8 counts to the LSB. The constants sit in rtl/ft_calibration_check.sv.
        Iref/8 off and copier errors of 2 % (20,000 random conversions in the script below).
    * - Calibration A
      - A's value lies outside the window about its nominal r = -1/4 (code 768)
-     - -24 to +216 LSB
-     - The runs and the model need -10.8 to +207.7 LSB. 8.3 LSB is left at the nearer end.
+     - -74 to +84 LSB
+     - The runs and the model need -65.1 to +74.7 LSB. 8.9 LSB is left at the nearer end.
    * - B against A
      - V0 of B less V0 of A differs from one unit by more than the bound
-     - 32 LSB
-     - The runs and the model need 23.0 LSB. 9.0 LSB is left.
+     - 26 LSB
+     - The runs and the model need 16.9 LSB. 9.1 LSB is left.
    * - Radix
      - the radix error (numerator over denominator) reaches the bound
      - 2^-6 (1.56 %)
-     - The runs and the model need 1.42 %. 0.14 % is left, and 0.45 % over the largest radix error
-       simulated (1.11 % at ss, 125 C, 1.62 V). The test is strict, so a zero denominator, which
+     - The runs and the model need 1.07 %. 0.49 % is left, and 0.80 % over the largest radix error
+       simulated (0.76 % at ss, 125 C, 1.62 V). The test is strict, so a zero denominator, which
        would saturate the divider, always fails.
 
 Raw runs of 2 or of 0 are not a fault on their own. The residue can stay in range near its fixed
-points S = 5/6 Iref (raw 2, 2, 2, ...) and S = 1/6 Iref (raw 0, 0, 0, ...). With the bias wait
-that ended before the replica line was defined, calibration A at ss, 27 C, 1.62 V converted
-correctly (code 769 against an ideal 770.03) with a stream that ends in 22222. A test on raw tails
-would reject that run, and its repeats would fail the same way. The logic bench still plays that
-stream as a good case. Such
-tails are left to the windows, which catch the stream 1212222222222 as calibration A by its value
-(-42.6 LSB, and 73 to 183 LSB between B and A).
+points S = 5/6 Iref (raw 2, 2, 2, ...) and S = 1/6 Iref (raw 0, 0, 0, ...). Calibration A of the
+whole bench ends in 000000 at slow and in 22222 at fast, and both convert correctly (206 against an
+ideal 204.82, and 1649 against 1648.00). A test on raw tails would reject those runs, and their
+repeats would fail the same way. Such tails are left to the windows. The stream 1212222222222 as
+calibration A decodes at -42.6 LSB, inside the calibration A window, and is caught by B against A
+and by the radix (46.2 LSB and 2.69 % with the tt run's calibration B).
 
 Repeats
 -------
@@ -83,9 +82,9 @@ Where the windows come from
 ---------------------------
 
 The windows come from the offsets and gains that the built circuit has, not from the trim range.
-XMOFF, a single narrow device, sinks 0.210 (I_A + I_B) at tt and 0.185 at slow instead of 0.25, so
-calibration A decodes 90 LSB above its nominal value at tt and 138 LSB at slow. A window of the trim
-range would reject every good calibration at slow.
+IOFF sinks 0.2503 to 0.2506 (I_A + I_B) at every condition below, so calibration A decodes within
+10 LSB of its nominal value in every whole run, and the mismatch of the calibration currents sets
+most of the calibration A window.
 
 ``python3 scripts/calibration_windows.py`` runs two benches at each condition, with the pair, the
 copiers and the mirror array extracted:
@@ -103,9 +102,10 @@ the slow and fast corners). A behavioural loop on the sequencer's schedule conve
 calibrations from those currents and copier figures, and the decoder's own arithmetic decodes them.
 
 ``python3 scripts/calibration_windows.py analyse LOG...`` then reads the whole bench's logs
-(command.log of a whole run, or a copy of it) and decodes their streams. The runs below are the
-whole bench at tt, fast and the 27 C run of fast, and make crossings-whole, all on the logic whose
-bias wait ends as a conversion does. Every run's own first code is decoded exactly.
+(command.log of a whole run, or a copy of it) and decodes their streams with the first digits that
+the sequencer forces. The runs below are the whole bench at tt, fast and the 27 C run of fast
+(signoff sim signoff/foytherm.toml whole), and make crossings-whole, whose ss runs at -40 C and
+27 C are the slow corner and its 27 C run. Every run's own first code is decoded exactly.
 
 .. list-table::
    :header-rows: 1
@@ -116,78 +116,81 @@ bias wait ends as a conversion does. Every run's own first code is decoded exact
      - B against A (LSB)
      - Radix
      - Run less model, cal A and radix
-   * - tt (CI run, and its 27 C run)
-     - 1222210121121, 2022210111110
-     - +89.75
-     - -1.88
-     - -0.123 %
-     - +8.25 LSB, -0.180 %
+   * - tt, and its 27 C run
+     - 0211112222100, 2011111011000
+     - +5.12
+     - -1.50
+     - -0.098 %
+     - +6.88 LSB, -0.155 %
    * - slow, ss -40 C 1.62 V
-     - 1101100001211, 2021101211221
-     - +138.50
-     - +1.75
-     - +0.097 %
-     - +6.12 LSB, +0.056 %
+     - 1211111000000, 2011112210011
+     - +2.62
+     - +1.88
+     - +0.121 %
+     - +4.38 LSB, +0.089 %
    * - fast
-     - 1210011122112, 2011211100011
-     - +33.12
+     - 0211111122222, 2011111100001
+     - +1.38
      - -2.62
-     - -0.166 %
-     - +4.62 LSB, -0.223 %
+     - -0.173 %
+     - +3.25 LSB, -0.238 %
    * - slow at 27 C, ss 27 C 1.62 V
-     - 1221110121011, 2021111221012
-     - +121.50
-     - +4.12
-     - +0.264 %
-     - +11.25 LSB, +0.256 %
+     - 1211112112221, 2011100001111
+     - +7.25
+     - +2.75
+     - +0.178 %
+     - +8.62 LSB, +0.170 %
    * - fast at 27 C
-     - 1210110122101, 2010122111000
-     - +57.25
-     - -1.62
-     - -0.106 %
-     - +4.00 LSB, -0.187 %
+     - 0211111122111, 2011111111122
+     - +1.00
+     - -1.12
+     - -0.074 %
+     - +3.00 LSB, -0.154 %
    * - ss 125 C 1.62 V
-     - 1221012111000, 2021110122222
-     - +103.62
-     - +17.75
-     - +1.109 %
-     - +15.88 LSB, +1.183 %
+     - 0211100121110, 2011222221110
+     - +9.88
+     - +12.00
+     - +0.758 %
+     - +11.12 LSB, +0.831 %
    * - ff -40 C 1.62 V
-     - 1222222211221, 2022222211111
-     - +84.25
-     - -0.25
-     - -0.016 %
-     - +2.62 LSB, -0.105 %
+     - 1211111111012, 2011111111110
+     - -0.38
+     - +0.25
+     - +0.016 %
+     - +2.00 LSB, -0.073 %
    * - ff 27 C 1.62 V
-     - 1210111211112, 2010110001221
-     - +60.12
-     - -1.88
-     - -0.123 %
-     - +3.38 LSB, -0.196 %
+     - 1211111110012, 2011111111000
+     - +0.62
+     - -1.00
+     - -0.066 %
+     - +2.50 LSB, -0.138 %
    * - ff 125 C 1.62 V
-     - 1210012211222, 2010011001112
-     - +36.38
-     - -2.25
-     - -0.148 %
-     - +3.88 LSB, -0.196 %
+     - 1211111110001, 2011111112221
+     - +0.75
+     - -1.50
+     - -0.099 %
+     - +2.38 LSB, -0.139 %
+
+The streams are the comparators' own decisions. The first digit of calibration A sits on the low
+level, so it reads 0 or 1, and the sequencer forces it to 1.
 
 The model's copier gain errors are only -0.07 to +0.09 %, while the runs show radix errors of
--0.17 to +1.11 %, so most of the loop's radix error does not come from the copier's DC gain. At ss,
-125 C and 1.62 V the run's radix error is 1.1 %, while the copier error bench there gives a gain
-error of -0.07 %. The cause was not traced. The first window of 2^-7 (0.78 %) and 12 LSB, taken
-before the whole circuit ran at that condition, rejected its good pair at every repeat, and the
-windows were widened to the bounds below. Each bound is built as follows:
+-0.17 to +0.76 %, so most of the loop's radix error does not come from the copier's DC gain. At ss,
+125 C and 1.62 V the run's radix error is 0.76 %, while the copier error bench there gives a gain
+error of -0.07 %. The cause was not traced. A first radix window of 2^-7 (0.78 %), taken before the
+whole circuit ran at that condition, rejected the good pair of an earlier version of the circuit
+there at every repeat (1.11 %). Each bound is built as follows:
 
 * Every condition with a whole run is expected at its run's figures. Every other condition is
   expected at its model figures moved by the largest model misses of the runs in either direction
-  (+2.6 to +15.9 LSB of calibration A, -3.5 to +18.9 LSB of B against A, -0.223 to +1.183 % of
+  (+2.0 to +11.1 LSB of calibration A, -3.6 to +13.1 LSB of B against A, -0.238 to +0.831 % of
   radix).
 * Copier mismatch moves every copier's offset by 13.5 nA and its gain by 0.14 % either way, the
   whole spread of the copier error over 30 samples in make mismatch (-1.6 to -15.1 nA). This moves
-  calibration A by -8.5 to +8.5 LSB, B against A by -2.6 to +2.8 LSB and the radix by ±0.15 %.
-* Mismatch of the currents moves calibration A with a sigma of 10.8 LSB at tt, 13.3 LSB at slow and
-  8.9 LSB at fast (30 samples each), and each condition takes four sigma of the corner with its
-  process. Mismatch moves B against A and the radix by less than 0.3 LSB and 0.01 %.
+  calibration A by -8.4 to +8.3 LSB, B against A by -2.3 to +2.4 LSB and the radix by ±0.15 %.
+* Mismatch of the currents moves calibration A with a sigma of 10.8 LSB at tt, 14.2 LSB at slow
+  and 8.4 LSB at fast (30 samples each), and each condition takes four sigma of the corner with its
+  process. Mismatch moves B against A and the radix by less than 0.2 LSB and 0.01 %.
 
 .. list-table::
    :header-rows: 1
@@ -197,21 +200,20 @@ windows were widened to the bounds below. Each bound is built as follows:
      - Needed
      - Window
    * - Calibration A, low
-     - fast at 125 C (run +33.1 LSB), copier -8.5, four sigma -35.4
-     - -10.8 LSB
-     - -24 LSB
+     - ss -40 C 1.62 V with res and cap low (model -2.1, miss +2.0), copier -8.4, four sigma -56.6
+     - -65.1 LSB
+     - -74 LSB
    * - Calibration A, high
-     - ss -40 C 1.62 V with nominal passives (model +130.3, miss +15.9), copier +8.5, four sigma
-       +53.1
-     - +207.7 LSB
-     - +216 LSB
+     - ss 125 C 1.62 V (run +9.9 LSB), copier +8.3, four sigma +56.6
+     - +74.7 LSB
+     - +84 LSB
    * - B against A
-     - ff -40 C 1.98 V (model +1.4, miss +18.9), copier +2.8
-     - 23.0 LSB
-     - 32 LSB
+     - ff -40 C 1.98 V (model +1.4, miss +13.1), copier +2.4
+     - 16.9 LSB
+     - 26 LSB
    * - Radix
-     - ff -40 C 1.98 V (model +0.091 %, miss +1.183 %), copier +0.146 %
-     - 1.42 %
+     - ff -40 C 1.98 V (model +0.089 %, miss +0.831 %), copier +0.152 %
+     - 1.07 %
      - 2^-6 (1.56 %)
 
 Every good calibration pair of the runs above is accepted. Each of the streams 1211120202020,
@@ -223,9 +225,10 @@ What the check lets through
 
 A stream that sticks at one extreme late in a conversion looks like a residue near a fixed point,
 and the windows catch it only if it moves the value far enough. The script sticks each run's
-calibration A or B at 0 or at 2 from every digit on. Over the nine distinct runs, 303 of the 413
-pairs pass. 31 of them move the run's first code by more than 5 LSB, the worst by 25 LSB, all of
-them calibration A stuck from its third to its sixth digit.
+calibration A or B at 0 or at 2 from every digit on. Over the nine distinct runs, 288 of the 406
+pairs pass. 44 of them move the run's first code by more than 5 LSB, the worst by 32 LSB. Each of
+these is calibration A stuck from its fourth to its eighth digit or calibration B stuck from its
+fifth to its seventh.
 
 The copier mismatch spread comes from a make mismatch run on the copier schematic before the front
 end was resized. The crossings at 1.98 V and with the passives set against the transistors have no
@@ -234,9 +237,11 @@ whole run, so their radix errors are the model's plus the largest miss seen in t
 Rerunning
 ---------
 
-``make calibration-windows`` runs the benches (two at a time, an estimate of 70 CPU minutes that was not timed) and then the
-analysis on the whole bench logs under build/signoff. ``python3 scripts/calibration_windows.py
+``make calibration-windows`` runs the benches, two at a time, and then the analysis on the whole
+bench logs under build/signoff. The benches took about 15 CPU minutes (3 for the currents and 12
+for the copier error, measured with ``time``). ``python3 scripts/calibration_windows.py
 cases LOG...`` writes tests/cases/calibration_streams.txt, which the logic bench plays: each run's
 own streams, which must be accepted with the run's first code, each broken stream against them,
 late alternations in the last four digits, the loops' own calibrations, stress loops with a 2 %
-gain error and broken streams at every repeat.
+gain error, broken streams at every repeat, and a good pair of the circuit before IOFF was folded
+from REFP units, whose calibration A (+121.4 LSB) the present window rejects.

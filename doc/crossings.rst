@@ -54,10 +54,10 @@ The whole circuit at the crossings of 1.62 V is ``make crossings-whole``, whose 
      - iref_ua 9.333
    * - copier_loop (copier)
      - pm_deg 58.79
-     - pm_deg 52.59
-     - pm_deg 51.14
-     - pm_deg 62.6
-     - pm_deg 54.76
+     - pm_deg 52.6
+     - pm_deg 51.15
+     - pm_deg 62.59
+     - pm_deg 54.77
      - pm_deg 55.51
    * - decision (replica and comparators)
      - decision_errors 0

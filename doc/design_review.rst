@@ -280,14 +280,14 @@ extracted unless the row says otherwise.
      - make main builds the layout first.
      - make main on a fresh clone (README).
    * - T7
-     - XMOFF gives 0.21 (I_A + I_B) at tt and 0.185 at slow instead of 0.25, so a calibration A
-       window of the trim range would reject every good calibration at slow.
+     - XMOFF gave 0.21 (I_A + I_B) at tt and 0.185 at slow instead of 0.25, so a calibration A
+       window of the trim range would have rejected every good calibration at slow.
      - serious
      - Windows from the circuit's own currents, copier figures and whole runs over the corners,
-       their 27 C runs, the crossings and mismatch: calibration A -24 to +216 LSB, B against A
-       32 LSB, radix 2^-6. A first radix window of 2^-7 rejected the good calibration at ss, 125 C,
+       their 27 C runs, the crossings and mismatch: calibration A -74 to +84 LSB, B against A
+       26 LSB, radix 2^-6. A first radix window of 2^-7 rejected a good calibration at ss, 125 C,
        1.62 V (1.1 %, doc/failures.rst).
-     - make calibration-windows: -10.8 to +207.7 LSB, 23.0 LSB and 1.42 % needed. The logic bench
+     - make calibration-windows: -65.1 to +74.7 LSB, 16.9 LSB and 1.07 % needed. The logic bench
        accepts the calibration pair of every whole run at the corners, their 27 C runs and make
        crossings-whole, each with its run's own first code.
    * - T8
@@ -295,8 +295,14 @@ extracted unless the row says otherwise.
        radix window and a trim-range window.
      - moderate
      - The last four digits with odd steps negated must not be one sign. Raw runs of 2 or 0 are left
-       to the windows, because a good calibration A at ss, 27 C, 1.62 V ended in 22222.
+       to the windows, because good calibrations A at slow and fast end in 000000 and 22222.
      - The logic bench rejects 1211120202020, 1212222222222 and 2202020202020 as either calibration
        against every whole run, and late alternations in the last four digits. A stream stuck at one
-       extreme from its third to sixth digit on can still pass and move the code by up to 25 LSB
+       extreme from its fourth to eighth digit on can still pass and move the code by up to 32 LSB
        (doc/calibration_check.rst).
+   * - T9
+     - Calibrated at -40 C and read at 125 C, or the reverse, the code was 5.4 to 6.5 C off,
+       because IOFF drifted against I_A + I_B.
+     - serious
+     - IOFF from two REFP units through a cascoded 1:1 mirror.
+     - temp_error_held_calibration in the CI run.

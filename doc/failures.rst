@@ -77,8 +77,23 @@ Offset sink 16 % low
    XMOFF, a single w=1 l=4 device on VBN, gives 2.03 uA at tt against the Iref/4 (2.42 uA) meant,
    because the VBN diode is a w=4 l=4 device at Iref and the narrow device does not scale with it
    exactly. At slow it gives 1.59 uA. The offset is the same in every conversion, so calibration
-   removes it, but it moves the sampled input down the range. It has not been changed; the decision
-   bench builds its own sinks from mirror units so that its test points stay exact.
+   removes it, but it moves the sampled input down the range. It was left as it was, and the decision
+   bench builds its own sinks from mirror units so that its test points stay exact, until the
+   reading drift below showed that its ratio to I_A + I_B moves with temperature.
+
+Reading drift after the power-up calibration
+   Read with the calibration of a power-up at the other end of the range, the accuracy bench missed
+   the project row temp_error_held_calibration (3.0 C) by 5.65 C at tt, 5.40 C at slow and 6.49 C
+   at fast, with the mirror array extracted. XMOFF sank 0.198 (I_A + I_B) at -40 C, 0.210 at 27 C
+   and 0.221 at 125 C at tt, while I0 and ICAL kept their ratios within 0.001. Calibration removes
+   IOFF at the power-up temperature only, so the drift of 0.023 reached the code as 47 LSB. IOFF
+   now comes from two REFP units, like I0, folded through a 1:1 mirror of four w=2 l=8 units. A
+   first version with an uncascoded diode still drifted from 0.2456 to 0.2496 (8 LSB), because its
+   drain followed VGS while the output unit sat below the VNC cascode. A cascode on VNC now sits on
+   the diode side too, and IOFF stays within 0.2503 to 0.2506 from -40 to 125 C at every corner
+   and crossing of make calibration-windows. The row then gave 0.18, 0.48 and 0.22 C (signoff sim
+   accuracy at each corner). Calibration A moved to within 10 LSB of its nominal value, so the
+   calibration check's windows were derived again (doc/calibration_check.rst).
 
 Untrimmed spread under mismatch
    make mismatch spread the untrimmed code over -134 to +76 LSB and gave a trimmed error of 2.65 C

@@ -129,8 +129,8 @@ cells and every buffer that the flow inserted, and leaves out the fill cells.
 Results
 -------
 
-One run of ``signoff sim -j 1 --out build/flowtry signoff/foytherm.toml flow --corner tt`` printed
-the following.
+The flow bench of one ``signoff run -j 8 signoff/foytherm.toml`` on the present calibration check
+printed the following.
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +140,13 @@ the following.
      - Fast corner
      - Printed
    * - Setup slack
-     - 298.228 ns
-     - 299.380 ns
-     - 298.2280 ns
+     - 298.133 ns
+     - 299.354 ns
+     - 298.1330 ns
    * - Hold slack
-     - 0.281 ns
-     - 0.124 ns
-     - 0.1243 ns
+     - 0.329 ns
+     - 0.146 ns
+     - 0.1460 ns
    * - Violations
      -
      -
@@ -154,24 +154,23 @@ the following.
    * - Cell area
      -
      -
-     - 43118.9 um2
+     - 42639.6 um2
 
 The router ended with no DRC error, KLayout's DRC found no item, and no slew, capacitance or fanout
-limit was broken. The router inserted one antenna diode and left no antenna violation.
+limit was broken. The router inserted two antenna diodes and left no antenna violation.
 
-Synthesis gave 4443 cells, 225 of them flip-flops. After placement and routing the design has 5966
-cells, among them 1500 tap cells, 175 buffers inserted at the ports and by timing repair and 50 clock-tree cells. The die is
-338.4 um square, and the cells take 38 % of the core.
+Synthesis gave 4431 cells, 225 of them flip-flops. After placement and routing the design has 5931
+cells, among them 1488 tap cells, 168 timing-repair buffers and 50 clock-tree cells. The die is
+337.3 um square, and the cells take 38 % of the core.
 
 The worst setup path runs from RST_N to SW[17] at the slow corner, so its slack is set by the 200 ns of
-port delays. The worst path between flip-flops has 473.36 ns of setup slack. The worst hold check is the
-removal check at the fast corner between the release of the reset synchroniser and the decoder's
-flip-flops.
+port delays. The worst hold check is the removal check at the fast corner between the release of the
+reset synchroniser and the sequencer's flip-flops.
 
-The run took 23.0 minutes of wall time and 39.7 minutes of CPU time (user and system) on 2 cores,
-measured with ``/usr/bin/time`` while other jobs loaded the machine. Detailed routing took 14.2 minutes
-of it and global routing 3.6. A second run, ``make flow``, printed the same figures in 19.9 minutes of
-wall time and 34.2 minutes of CPU time.
+An earlier version of the logic, with other calibration windows, took 23.0 minutes of wall time and
+39.7 minutes of CPU time (user and system) on 2 cores, measured with ``/usr/bin/time`` while other
+jobs loaded the machine. Detailed routing took 14.2 minutes of it and global routing 3.6. The run
+above was not timed on its own.
 
 LVS
 ---

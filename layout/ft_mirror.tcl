@@ -13,6 +13,7 @@ set p_singles {
     XMAC   sky130_fd_pr__pfet_01v8_lvt 4  0.5 IA     VPC  IAM
     XMBC2  sky130_fd_pr__pfet_01v8_lvt 4  0.5 IB     VPC  IBM
     XM0C   sky130_fd_pr__pfet_01v8_lvt 2  0.5 I0     VPC  I0M
+    XMOPC  sky130_fd_pr__pfet_01v8_lvt 2  0.5 OFFD   VPC  OFFPM
     XMCALC sky130_fd_pr__pfet_01v8_lvt 3  0.5 ICAL   VPC  ICALM
     XMLLC  sky130_fd_pr__pfet_01v8_lvt 16 0.5 LVLLO  VPC  LVLLOM
     XMLHC  sky130_fd_pr__pfet_01v8_lvt 10 0.5 LVLHI  VPC  LVLHIM
@@ -26,7 +27,7 @@ set n_singles {
     XMPFC  sky130_fd_pr__nfet_01v8 4   1  PIP   VNC  PIPF
     XMBND  sky130_fd_pr__nfet_01v8 4   4  VBN   VBN  VSS
     XMBP   sky130_fd_pr__nfet_01v8 0.5 4  VPC   VBN  VSS
-    XMOFF  sky130_fd_pr__nfet_01v8 1   4  IOFFM VBN  VSS
+    XMODC  sky130_fd_pr__nfet_01v8 1   1  OFFD  VNC  OFFDM
     XMOFFC sky130_fd_pr__nfet_01v8 1   1  IOFF  VNC  IOFFM
     XMINNC sky130_fd_pr__nfet_01v8 2   1  IINN  VNC  IINNM
     XMBCD  sky130_fd_pr__nfet_01v8 0.5 16 VNC   VNC  VSS
@@ -34,22 +35,23 @@ set n_singles {
 
 # Unit arrays, top row first. Each letter is one unit (prefix, gate, drain),
 # d is a dummy. Every group mirrors through the array's centre, and the end
-# columns get one more dummy each.
+# columns get one more dummy each. Spines run down the left edge unless the
+# array asks for the right.
 set refp_array {
     type p
     map {
         {R N L H B A L R N H L}
         {L H C Z N R L H A B L}
-        {d N R H L C L H R N d}
+        {O N R H L C L H R N O}
         {L B A H L R N Z C H L}
         {L H N R L A B H L N R}
     }
     groups {
         R {XMRD REFP REFP}   N {XMBN REFP VBN}    A {XMA REFP IAM}
         B {XMB REFP IBM}     Z {XM0 REFP I0M}     C {XMCAL REFP ICALM}
-        L {XMLL REFP LVLLOM} H {XMLH REFP LVLHIM}
+        L {XMLL REFP LVLLOM} H {XMLH REFP LVLHIM}   O {XMOP REFP OFFPM}
     }
-    nets {REFP upper VBN upper IAM upper IBM upper I0M upper ICALM upper LVLLOM upper LVLHIM upper}
+    nets {REFP upper VBN upper IAM upper IBM upper I0M upper ICALM upper LVLLOM upper LVLHIM upper OFFPM upper}
 }
 set pip_array {
     type p
@@ -82,10 +84,20 @@ set ic_array {
     groups {D {XMICD IC IC} R {XMRC IC REFF} N {XMINN ICF IINNM}}
     nets {IC lower ICF lower REFF upper IINNM upper}
 }
+set offset_array {
+    type n
+    map {
+        {D O}
+        {O D}
+    }
+    groups {D {XMOD OFFD OFFDM} O {XMOFF OFFD IOFFM}}
+    nets {OFFD upper OFFDM upper IOFFM upper}
+    spines right
+}
 
 # routing pitches
 set track_pitch 0.9
-set upper_tracks 18
+set upper_tracks 17
 set lower_tracks 6
 
 # drawing procs
@@ -122,7 +134,8 @@ set pins(upper) {}
 set pins(lower) {}
 set rising {}
 
-# draw one unit array with its left edge at x0 and its bottom ring at y0
+# Draw one unit array with its left edge at x0 and its bottom ring at y0.
+# Returns its right edge, its top and the top edge of its last ring.
 proc draw_array {name spec x0 y0} {
     global p_unit_w p_unit_l n_unit_w n_unit_l track_pitch pins rising
     set type [dict get $spec type]
@@ -139,14 +152,49 @@ proc draw_array {name spec x0 y0} {
         set l $n_unit_l
     }
     set params [list w $w l $l topc 1 botc 0 viagb 100]
+
+    # Give each net the lowest track that no net of its rows holds, so nets
+    # that never meet in a row share a track height. Every row keeps the
+    # same pitch, so the groups stay centred.
+    set row_nets {}
+    foreach letters $rows {
+        set used {}
+        foreach letter $letters {
+            if {$letter ne "d"} {
+                lappend used {*}[lrange [dict get $groups $letter] 1 2]
+            }
+        }
+        lappend row_nets [lsort -unique $used]
+    }
+    set slots 0
+    foreach net $nets {
+        set taken {}
+        foreach used $row_nets {
+            if {$net in $used} {
+                foreach other $used {
+                    if {[info exists slot($other)]} {
+                        lappend taken $slot($other)
+                    }
+                }
+            }
+        }
+        for {set slot($net) 0} {$slot($net) in $taken} {incr slot($net)} {}
+        set slots [expr {max($slots, $slot($net) + 1)}]
+    }
+
     set half_x [ring_x $l]
     set half_y [ring_y $type $w]
     set pitch_x [expr {2 * $half_x + 0.6}]
-    set pitch_y [expr {2 * $half_y + 2.0 + ([llength $nets] - 1) * $track_pitch}]
+    set pitch_y [expr {2 * $half_y + 2.0 + ($slots - 1) * $track_pitch}]
     set columns [expr {[llength [lindex $rows 0]] + 2}]
     set right [expr {$x0 + $columns * $pitch_x}]
     foreach net $nets {
-        set spine($net) [expr {$x0 - 0.6 - [lsearch $nets $net] * $track_pitch}]
+        set step [expr {0.6 + [lsearch $nets $net] * $track_pitch}]
+        if {[dict exists $spec spines] && [dict get $spec spines] eq "right"} {
+            set spine($net) [expr {$right + $step}]
+        } else {
+            set spine($net) [expr {$x0 - $step}]
+        }
     }
 
     # place the units row by row, dummies at both ends
@@ -177,7 +225,7 @@ proc draw_array {name spec x0 y0} {
             set drain_x [expr {$x + [strip_x $l]}]
             foreach {net px py} [list $gate $gate_x [expr {$y + [gate_y $type $w]}] \
                                      $drain $drain_x [expr {$y + [strip_y $type]}]] {
-                set ty [expr {$track_base + [lsearch $nets $net] * $track_pitch}]
+                set ty [expr {$track_base + $slot($net) * $track_pitch}]
                 via1 $px $py
                 vwire metal2 $px $py $ty 0.3 $net
                 via2 $px $ty
@@ -190,8 +238,9 @@ proc draw_array {name spec x0 y0} {
             if {![info exists reach($row,$net)]} {
                 continue
             }
-            set ty [expr {$track_base + [lsearch $nets $net] * $track_pitch}]
-            hwire metal3 $spine($net) [tcl::mathfunc::max {*}$reach($row,$net)] $ty 0.52
+            set ty [expr {$track_base + $slot($net) * $track_pitch}]
+            set span [concat $spine($net) $reach($row,$net)]
+            hwire metal3 [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span] $ty 0.52
             via2 $spine($net) $ty
             lappend spine_y($net) $ty
         }
@@ -213,8 +262,8 @@ proc draw_array {name spec x0 y0} {
     }
     set height [expr {[llength $rows] * $pitch_y}]
     set found [lmap letter [dict keys $groups] {set count($letter)}]
-    puts "ft_mirror: array $name, [llength $rows] rows of $columns, units [join $found /], $dummies dummies"
-    return [list $right [expr {$y0 + $height}]]
+    puts "ft_mirror: array $name, [llength $rows] rows of $columns, units [join $found /], $dummies dummies, $slots tracks a row"
+    return [list $right [expr {$y0 + $height}] [expr {$top_ring + 2 * $half_y}]]
 }
 
 # draw a row of single devices from x0 with their ring bottoms at y0
@@ -357,18 +406,33 @@ foreach {name x y left right} $resistors {
     }
 }
 
-# n band: rail, the two unit arrays and the single devices
+# n band: rail, the three unit arrays and the single devices
 set lower_bottom 40.0
 set n_rail [expr {$lower_bottom + 1.6 + $lower_tracks * $track_pitch}]
 lassign [draw_array ip [dict create {*}$ip_array] 5.0 $n_rail] ip_right ip_top
-lassign [draw_array ic [dict create {*}$ic_array] [expr {$ip_right + 6.0}] $n_rail] ic_right ic_top
+set ic_left [expr {$ip_right + 6.0}]
+lassign [draw_array ic [dict create {*}$ic_array] $ic_left $n_rail] ic_right ic_top ic_ring
 lassign [draw_singles n $n_singles [expr {$ic_right + 2.0}] $n_rail upper] n_right n_top
 hwire metal1 0.5 $n_right $n_rail 0.4
 via1 1.0 $n_rail
 lappend pins(lower) [list VSS 1.0 $n_rail metal2]
 
+# Stack the offset quad on the ic array, its rings as far apart as the
+# columns. Its spines sit inside the ic's right edge, so its nets join the
+# channel right of the busy span over the pip array. That also puts its
+# columns 3 um off those below, so its risers clear the ic's top-row risers.
+set n_pitch [expr {2 * [ring_x $n_unit_l] + 0.6}]
+set offset_columns [expr {[llength [lindex [dict get $offset_array map] 0]] + 2}]
+set offset_left [expr {$ic_right - 3.0 - $offset_columns * $n_pitch}]
+set offset_bottom [expr {$ic_ring + 0.6}]
+lassign [draw_array offset [dict create {*}$offset_array] $offset_left $offset_bottom] offset_right offset_top
+
+# tie the quad's rings down to the rail
+hwire metal1 $offset_right [expr {$ic_right + 0.75}] $offset_bottom 0.4
+vwire metal1 [expr {$ic_right + 0.5}] $n_rail $offset_bottom 0.5
+
 # take the rising pins to metal4 above the n band
-set n_band_top [expr {max($ip_top, $ic_top, $n_top) + 0.5}]
+set n_band_top [expr {max($ip_top, $ic_top, $offset_top, $n_top) + 0.5}]
 foreach pin $rising {
     lassign $pin net x y
     vwire metal2 $x $y $n_band_top 0.3 $net

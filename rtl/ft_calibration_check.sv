@@ -23,15 +23,15 @@ module ft_calibration_check (
 
     // A residue out of range alternates between the raw extremes, which is one sign once odd steps
     // are negated. Raw runs of 2 or 0 are left to the windows, because the residue can hold them
-    // in range near 5/6 and 1/6 of Iref. With an earlier bias wait, calibration A of the whole bench
-    // at ss, 27 C, 1.62 V ended in 22222 and converted to 769 against an ideal 770.03.
+    // in range near 5/6 and 1/6 of Iref. Calibration A of the whole bench ends in 000000 at slow and
+    // in 22222 at fast, and both convert correctly.
     localparam int ESCAPE_RUN = 4;
 
     // Windows from doc/calibration_check.rst: calibration A's offset from its nominal value,
     // calibration B against A less one unit, both in LSB, and the radix error as a power of two
-    localparam int CAL_A_LOW_LSB  = -24;
-    localparam int CAL_A_HIGH_LSB = 216;
-    localparam int SPAN_LIMIT_LSB = 32;
+    localparam int CAL_A_LOW_LSB  = -74;
+    localparam int CAL_A_HIGH_LSB = 84;
+    localparam int SPAN_LIMIT_LSB = 26;
     localparam int RADIX_SHIFT    = 6;
 
     // Windows in V0 counts, 8 to the LSB, with calibration A nominally at -2048

@@ -146,9 +146,16 @@ def divide(numerator, denominator):
     return -quotient if (numerator < 0) != (denominator < 0) else quotient
 
 
+def forced(stream_a, stream_b):
+    """A pair's streams with the first digits that the sequencer forces. The runs print the
+    comparators' own first decisions, which sit on a level."""
+    return [1] + list(stream_a[1:]), [2] + list(stream_b[1:])
+
+
 def calibration_figures(stream_a, stream_b):
     """Calibration A's offset from its nominal value, B against A, both in LSB, the radix
     error and the denominator."""
+    stream_a, stream_b = forced(stream_a, stream_b)
     v0_a, v1_a = decode(stream_a)
     v0_b, v1_b = decode(stream_b)
     numerator = v0_b - v0_a - ONE_UNIT
@@ -160,6 +167,7 @@ def calibration_figures(stream_a, stream_b):
 
 
 def code(stream_a, stream_b, stream, trim=0):
+    stream_a, stream_b = forced(stream_a, stream_b)
     v0_a, v1_a = decode(stream_a)
     v0_b, v1_b = decode(stream_b)
     v0, v1 = decode(stream)
@@ -253,10 +261,8 @@ def rtl_windows():
 
 
 def check(stream_a, stream_b, windows):
-    """Reasons to reject a calibration pair, empty when it is accepted. The sequencer forces the
-    first digits."""
-    stream_a = [1] + list(stream_a[1:])
-    stream_b = [2] + list(stream_b[1:])
+    """Reasons to reject a calibration pair, empty when it is accepted."""
+    stream_a, stream_b = forced(stream_a, stream_b)
     reasons = []
     for label, stream in (("A", stream_a), ("B", stream_b)):
         tail = [(digit - 1) * (-1) ** k for k, digit in enumerate(stream)][-windows["ESCAPE_RUN"]:]
@@ -420,7 +426,7 @@ def analyse(logs):
 
     # Stick a run's stream at one extreme from each digit on: such tails pass when they move the value
     # less than the windows
-    tried, passed, largest, largest_code = 0, 0, 0.0, 0
+    tried, passed, largest, largest_code, moving = 0, 0, 0.0, 0, 0
     distinct = {}
     for path in logs:
         streams, _ = streams_in_log(path)
@@ -441,11 +447,14 @@ def analyse(logs):
                     passed += 1
                     moved = abs(calibration_figures(*pair)["span_lsb"] - truth["span_lsb"])
                     largest = max(largest, moved)
-                    largest_code = max(largest_code, abs(code(*pair, streams[2]) - first))
+                    shift = abs(code(*pair, streams[2]) - first)
+                    largest_code = max(largest_code, shift)
+                    moving += shift > 5
     print(f"stuck_tails_accepted = {passed}")
     print(f"stuck_tails_tried = {tried}")
     print(f"stuck_tail_largest_span_shift_lsb = {largest:.2f}")
     print(f"stuck_tail_largest_first_code_shift_lsb = {largest_code}")
+    print(f"stuck_tails_moving_first_code_over_5_lsb = {moving}")
     print(f"in_range_longest_signed_tail = {longest_signed_tail()}")
 
 
@@ -494,7 +503,11 @@ def write_cases(logs):
              "",
              "# broken streams at every repeat: READY stays low and codes go on",
              "exhausted_alternation 0 4 0 none " + " ".join(["2202020202020 -"] * 4) + " -",
-             "exhausted_stuck_high_b 0 4 0 none " + " ".join(["- 1212222222222"] * 4) + " -"]
+             "exhausted_stuck_high_b 0 4 0 none " + " ".join(["- 1212222222222"] * 4) + " -",
+             "",
+             "# A good pair of the circuit whose IOFF sank 0.196 (I_A + I_B), ss, 27 C, 1.62 V. Calibration A",
+             "# decodes 121.4 LSB high, outside the window of the present circuit, so the loop's own pair follows.",
+             "old_offset_slow_27 0 2 1 loop 1221110122222 2021111221012 " + rest + " -"]
     for path in logs:
         streams, codes = streams_in_log(path)
         name = log_name(path)

@@ -105,7 +105,18 @@ XMCAL1 ICALM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd
 XMCAL2 ICALM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCAL3 ICALM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCALC ICAL VPC ICALM VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.58 ps=7.58
-XMOFF IOFFM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; sampling offset Iref/4, common to every conversion
+
+* sampling offset Iref/4, common to every conversion
+* Calibration removes IOFF only at the power-up temperature, so it is taken from two REFP units like
+* I0 and folded through a 1:1 unit mirror, which keeps its ratio to I_A + I_B over temperature.
+XMOP1 OFFPM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; two Iref/8 units
+XMOP2 OFFPM REFP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOPC OFFD VPC OFFPM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as XM0C
+XMODC OFFD VNC OFFDM VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as XMOFFC, so both sides see one drain voltage
+XMOD1 OFFDM OFFD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; the Ip and Ic unit, two a side
+XMOD2 OFFDM OFFD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOFF1 IOFFM OFFD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOFF2 IOFFM OFFD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOFFC IOFF VNC IOFFM VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator levels, 2J - L

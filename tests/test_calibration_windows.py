@@ -9,8 +9,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import calibration_windows  # noqa: E402
 import measure  # noqa: E402
 
-# calibration A, calibration B and the first temperature conversion of a whole run at tt
-TT = ([int(d) for d in "1222210121121"], [int(d) for d in "2022210111110"], [int(d) for d in "1221012101111"])
+# calibration A, calibration B and the first temperature conversion of a whole run at tt, as the
+# comparators decided them (the first digit of A sits on the low level and is forced to 1)
+TT = ([int(d) for d in "0211112222100"], [int(d) for d in "2011111011000"], [int(d) for d in "1211221121012"])
 
 
 def test_decode_matches_the_rsd_value():
@@ -20,8 +21,16 @@ def test_decode_matches_the_rsd_value():
 
 
 def test_code_of_a_known_run():
-    assert calibration_windows.code(*TT) == 780
-    assert calibration_windows.code(*TT, trim=-5) == 775
+    assert calibration_windows.code(*TT) == 781
+    assert calibration_windows.code(*TT, trim=-5) == 776
+
+
+def test_first_digits_are_forced():
+    raw = calibration_windows.calibration_figures(TT[0], TT[1])
+    assert raw == calibration_windows.calibration_figures([1] + TT[0][1:], [2] + TT[1][1:])
+    assert raw["cal_a_lsb"] == pytest.approx(5.125)
+    other = calibration_windows.calibration_figures([2] + TT[0][1:], [0] + TT[1][1:])
+    assert other == raw
 
 
 def test_good_pair_is_accepted():

@@ -10,17 +10,17 @@ Rrst rst_source rst_n 1k
 * Play the digits of the whole bench's tt run (calibrations A and B, then its first temperature
 * conversion twice), each 0.4 us before the clock edge that reads it, so that the logic accepts the
 * calibration.
-Vlo lo_source 0 PWL(0 0 7.6u 0 7.602u {vdd} 13.6u {vdd} 13.602u 0 14.6u 0 14.602u {vdd} 22.1u {vdd}
-+ 22.102u 0 23.1u 0 23.102u {vdd} 27.1u {vdd} 27.102u 0 28.1u 0 28.102u {vdd} 33.1u {vdd} 33.102u 0
-+ 34.6u 0 34.602u {vdd} 38.6u {vdd} 38.602u 0 39.6u 0 39.602u {vdd} 42.6u {vdd} 42.602u 0
-+ 43.6u 0 43.602u {vdd} 52.1u {vdd} 52.102u 0 53.1u 0 53.102u {vdd} 56.1u {vdd} 56.102u 0
-+ 57.1u 0 57.102u {vdd})
+Vlo lo_source 0 PWL(0 0 8.6u 0 8.602u {vdd} 18.6u {vdd} 18.602u 0 21.1u 0 21.102u {vdd} 22.1u {vdd}
++ 22.102u 0 23.1u 0 23.102u {vdd} 28.1u {vdd} 28.102u 0 29.1u 0 29.102u {vdd} 31.1u {vdd} 31.102u 0
++ 34.6u 0 34.602u {vdd} 44.6u {vdd} 44.602u 0 45.6u 0 45.602u {vdd} 58.1u {vdd} 58.102u 0 59.1u 0
++ 59.102u {vdd})
 Rlo lo_source d_lo 1k
-Vhi hi_source 0 PWL(0 0 8.6u 0 8.602u {vdd} 12.6u {vdd} 12.602u 0 15.6u 0 15.602u {vdd} 16.6u {vdd}
-+ 16.602u 0 18.6u 0 18.602u {vdd} 19.6u {vdd} 19.602u 0 21.1u 0 21.102u {vdd} 22.1u {vdd} 22.102u 0
-+ 23.1u 0 23.102u {vdd} 26.1u {vdd} 26.102u 0 35.6u 0 35.602u {vdd} 37.6u {vdd} 37.602u 0
-+ 40.6u 0 40.602u {vdd} 41.6u {vdd} 41.602u 0 49.1u 0 49.102u {vdd} 51.1u {vdd} 51.102u 0
-+ 54.1u 0 54.102u {vdd} 55.1u {vdd} 55.102u 0)
+Vhi hi_source 0 PWL(0 0 8.6u 0 8.602u {vdd} 9.6u {vdd} 9.602u 0 13.6u 0 13.602u {vdd} 17.6u {vdd}
++ 17.602u 0 21.1u 0 21.102u {vdd} 22.1u {vdd} 22.102u 0 35.6u 0 35.602u {vdd} 36.6u {vdd} 36.602u 0
++ 38.6u 0 38.602u {vdd} 40.6u {vdd} 40.602u 0 42.6u 0 42.602u {vdd} 43.6u {vdd} 43.602u 0 46.6u 0
++ 46.602u {vdd} 48.1u {vdd} 48.102u 0 49.1u 0 49.102u {vdd} 50.1u {vdd} 50.102u 0 52.1u 0
++ 52.102u {vdd} 54.1u {vdd} 54.102u 0 56.1u 0 56.102u {vdd} 57.1u {vdd} 57.102u 0 60.1u 0
++ 60.102u {vdd})
 Rhi hi_source d_hi 1k
 Rtrim trim_low 0 1k
 

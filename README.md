@@ -37,25 +37,27 @@ The 1:8 pair, the four copiers and the mirror array are simulated from their ext
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | First correct code after a 10 us ramp (within 0.5 C of the ideal converter), normal power-up | 60 us | 56.75 us at tt, slow and fast, and at 27 C on every corner | CI run, whole |
-| Supply current, tt, 1.8 V | 350 uA | 250 uA | CI run, whole |
-| Untrimmed reading at 27 C, tt | 3.0 C | code 780, 26.84 C (0.16 C) | CI run, whole |
-| Calibrated code against an ideal converter | 0.5 C | 0.16 C at tt (780 against 781.38), 0.022 C at slow (205 against 204.82), 0.0 C at fast (1648) | CI run, whole |
-| The same at 27 C on every corner (project row) | 0.5 C | 0.16 C at tt, 0.12 C at slow (769 against 770.03), 0.07 C at fast (791 against 791.62) | CI run, whole |
+| Supply current, tt, 1.8 V | 350 uA | 251 uA | CI run, whole |
+| Untrimmed reading at 27 C, tt | 3.0 C | code 781, 26.96 C (0.04 C) | CI run, whole |
+| Calibrated code against an ideal converter | 0.5 C | 0.05 C at tt (781 against 781.38), 0.14 C at slow (206 against 204.82), 0.11 C at fast (1649 against 1648.00) | CI run, whole |
+| The same at 27 C on every corner (project row) | 0.5 C | 0.05 C at tt, 0.12 C at slow (769 against 770.03), 0.07 C at fast (791 against 791.62) | CI run, whole |
 | PTAT loop phase margin | 50 deg | 70.0 tt, 78.8 slow, 64.0 fast | CI run, loops |
 | CTAT loop phase margin | 50 deg | 63.0 tt, 78.9 slow, 56.4 fast | CI run, loops |
 | Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.3 slow, 50.7 fast | CI run, copier_loop |
 | Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.43 tt, 3.85 slow, 0.62 fast | CI run, startup |
-| Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | 1.91 tt, 4.32 slow, 0.83 fast | CI run, startup |
+| Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | 1.91 tt, 4.31 slow, 0.82 fast | CI run, startup |
 | Wrong decisions with S at Iref/8 from each level (project row) | 0 | 0 at every corner, and at 1.62 V on every corner | CI run, decision |
 | Copier error curvature over the held range (project row) | 0.5 LSB | 0.07 tt, 0.06 slow, 0.26 fast | CI run, copier_error |
 | Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.30 tt, 0.30 slow, 0.30 fast (process corners at 27 C), not met | CI run, noise |
 | Temperature error after the 27 C trim, -40 to 125 C, front end converted by the model | 3.0 C | 0.18 tt, 0.48 slow, 0.22 fast | CI run, accuracy |
-| The same over 30 mismatch samples at tt, mean plus three sigma | 3.0 C | 2.66 C | CI run, accuracy |
+| The same over 30 mismatch samples at tt, mean plus three sigma | 3.0 C | 2.87 C | CI run, accuracy |
+| The same read with the calibration of a power-up at -40 C or 125 C (project row) | 3.0 C | 0.18 tt, 0.48 slow, 0.22 fast | CI run, accuracy |
+| The same over the 30 mismatch samples (project row) | 3.0 C | 3.17 C, not met (listed) | CI run, accuracy |
 | Reading shift from 1.62 to 1.98 V, front end converted by the model | 0.5 C | 0.35 tt, 0.48 slow, 0.45 fast | CI run, supply |
-| INL after calibration, model | 1 LSB | 0.17 tt, 0.09 slow, 0.42 fast | CI run, linearity |
-| Model against the transistor circuit at 27 C | 0.5 C | 0.12 at tt, slow and fast (one LSB each) | CI run, whole |
+| INL after calibration, model | 1 LSB | 0.20 tt, 0.18 slow, 0.39 fast | CI run, linearity |
+| Model against the transistor circuit at 27 C | 0.5 C | 0 at tt, 0.12 at slow and fast (one LSB each) | CI run, whole |
 | Logic against the model, codes checked and failures | 500 codes, 0 failures | 600 codes, 0 failures | CI run, logic |
-| Routed logic, worst setup and hold slack at slow and fast with a 5 % derate, violations | 0 ns, 0 ns, 0 | 298.2 ns, 0.12 ns, 0 | CI run, flow |
+| Routed logic, worst setup and hold slack at slow and fast with a 5 % derate, violations | 0 ns, 0 ns, 0 | 298.1 ns, 0.15 ns, 0 | CI run, flow |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
 
 The first-code row describes a normal power-up. A calibration that fails the decoder's check is
@@ -64,21 +66,24 @@ the VDD current over the conversion that ends at the first code. It leaves out t
 reset drivers. The noise figure is an estimate, because ngspice's devices are silent in transient. It
 weights the .noise spectra of the front end, the mirror array and the copiers by the copier's own
 simulated sampling transfer, counts the two input samples of a conversion as correlated, and adds
-quantization.
+quantization. The mismatch samples are not those of runs before IOFF was folded, because its new
+units change the order in which ngspice draws mismatch (the accuracy row then gave 2.66 C). Read
+with a calibration held from the other end of the range, the same samples give 3.17 C, because
+mismatch of the mirror units lets ICAL and IOFF drift against I_A + I_B over temperature (listed).
 
 Runs outside CI. Each names the cells that it takes extracted, and the rest is schematic:
 
 | Run | Result |
 |---|---|
-| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic, run before the calibration check and the present bias wait | that conversion reads 1908, the next one 207 against an ideal 206.6 |
-| `make mismatch`: front end over 30 samples at tt, pair and mirror array extracted, trimmed at 27 C, ideal conversion | 2.49 C at the mean plus three sigma, trim needed -71 to +63 LSB |
-| `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
-| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted, run before the calibration check and the present bias wait | calibrated code within 0.04 to 0.20 C of the ideal conversion of each sample's own currents, first code at 56.75 us in every sample |
+| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic, run before the calibration check, the present bias wait and the folded IOFF | that conversion reads 1908, the next one 207 against an ideal 206.6 |
+| `make mismatch`: front end over 30 samples at tt, pair and mirror array extracted, trimmed at 27 C, ideal conversion, run before IOFF was folded from REFP units | 2.49 C at the mean plus three sigma, trim needed -71 to +63 LSB |
+| `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted, run before IOFF was folded from REFP units | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
+| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.02 to 0.13 C of the ideal conversion of each sample's own currents, calibration A -9.4 to +22.1 LSB about its nominal value, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
-| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -10.8 to +207.7 LSB about its nominal value, B against A 23.0 LSB, radix 1.42 %, against -24 to +216 LSB, 32 LSB and 1.56 % in the logic (doc/calibration_check.rst). copier_error's curve deviates 1.67 and 2.13 LSB from its line at 125 C with high passives (listed) |
-| `make starts`: whole circuit at slow and at ss, 27 C, 1.62 V from three starts, every memory gate held at ground with both latches low, every gate at VDD with both latches high (bench switches released with RST_N), and logic outputs unknown until the first clock edge (a test wrapper); pair, copiers and mirror array extracted | every start gives the ideal converter's code: 205 against 204.82 at slow and 769 against 770.03 at ss, 27 C (0.02 and 0.12 C), first code at 56.75 us. At the end of the bias wait the memory gates, drains, buses, replica line and latches agree to the millivolt in all three starts. At slow, calibration A's last digit differs after the start with the gates at VDD (0.12 LSB), with the same code |
-| `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.1 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
-| `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 205 against an ideal 204.82 at -40 C, 769 against 770.03 at 27 C, 1619 against 1620.07 at 125 C; ff: 228 against 228.46, 789 against 789.61, 1644 against 1643.66; within 0.12 C everywhere, first code at 56.75 us. In that run ss at 125 C repeated its calibration, because the radix window was narrower, and gave no code by 57 us (doc/failures.rst). Its figure comes from a rerun of the same configuration with the present windows |
+| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -65.1 to +74.7 LSB about its nominal value, B against A 16.9 LSB, radix 1.07 %, against -74 to +84 LSB, 26 LSB and 1.56 % in the logic (doc/calibration_check.rst). IOFF is 0.2503 to 0.2506 of I_A + I_B at every condition. copier_error's curve deviates 1.66 and 2.11 LSB from its line at 125 C with high passives (listed) |
+| `make starts`: whole circuit at slow and at ss, 27 C, 1.62 V from three starts, every memory gate held at ground with both latches low, every gate at VDD with both latches high (bench switches released with RST_N), and logic outputs unknown until the first clock edge (a test wrapper); pair, copiers and mirror array extracted, run before IOFF was folded from REFP units | every start gives the ideal converter's code: 205 against 204.82 at slow and 769 against 770.03 at ss, 27 C (0.02 and 0.12 C), first code at 56.75 us. At the end of the bias wait the memory gates, drains, buses, replica line and latches agree to the millivolt in all three starts. At slow, calibration A's last digit differs after the start with the gates at VDD (0.12 LSB), with the same code |
+| `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.15 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
+| `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 206 against an ideal 204.82 at -40 C, 769 against 770.03 at 27 C, 1618 against 1620.07 at 125 C; ff: 228 against 228.46, 790 against 789.61, 1643 against 1643.66; within 0.23 C everywhere, first code at 56.75 us |
 
 One whole-circuit run (57 us, about 600 devices and the logic) took 13.5 CPU minutes at tt on an
 otherwise idle machine, measured with `/usr/bin/time` on `make main` in a fresh clone, which also builds
@@ -102,13 +107,14 @@ which checks DRC in KLayout and Magic, LVS with netgen, and one row on the extra
 |---|---|---|---|
 | ft_pnp_pair | 383 um2 | delta-VBE at equal currents, scaled to 27 C: 54.8 mV at tt | doc/ft_pnp_pair.png |
 | ft_copier | 6,164 um2 | held-current error of one copy: -10.2 nA at tt | doc/ft_copier.png |
-| ft_mirror | 35,565 um2 | Iin/Iref against its unit-count value, each output into a receiving copier: -0.65 % at tt, -1.42 % at slow, -0.57 % at fast | doc/ft_mirror.png |
+| ft_mirror | 34,552 um2 | Iin/Iref against its unit-count value, each output into a receiving copier: -0.65 % at tt, -1.43 % at slow, -0.57 % at fast | doc/ft_mirror.png |
 
 The pair is a 3x3 common centroid with the single unit in the centre. In the copier the memory device
 sits between the two units of its x2 replica, and the hold capacitor and the memory gate are kept away
-from the switch drive lines. The mirror array places each unit as its own device in four
-common-centroid arrays (the REFP units, the PIP units, the units on IP and IPF, and those on IC and
-ICF), each row with a dummy at both ends. Its schematic carries no wire estimates, because the
+from the switch drive lines. The mirror array places each unit as its own device in five
+common-centroid arrays (the REFP units, the PIP units, the units on IP and IPF, those on IC and ICF,
+and the IOFF diode and output units as a cross-quad above the IC array), each row with a dummy at
+both ends. Its schematic carries no wire estimates, because the
 extraction now gives the wiring and LVS refuses ideal capacitors.
 
 ## Ports
@@ -138,6 +144,11 @@ exactly I_A + I_B. That difference is the decoder's scale, so unit mismatch in t
 cannot enter the radix estimate. The first digit of each calibration is forced. The decoder accumulates
 the radix-2 value V0 and its first-order radix term V1 as the digits arrive, and every temperature code
 is r0 = V0 - delta V1 + kappa, with delta and kappa from the two calibrations.
+
+Every sample, the calibrations' included, also sinks the offset IOFF = Iref/4, which kappa removes.
+IOFF comes from two reference units folded through a cascoded 1:1 unit mirror, so it keeps its ratio
+to I_A + I_B from -40 to 125 C, and the calibration of one power-up holds while the die heats or
+cools.
 
 The decoder checks both calibrations in the last period of calibration B, before READY can rise. A
 pair is converted again if either stream ends in four signed digits of one sign, the mark of a residue

@@ -66,21 +66,30 @@ transistor run the 1:8 pair, the four copiers and the mirror array are extracted
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Temperature error after the 27 C trim | -40 to 125 C, tt, slow, fast | | 0.18 | 0.48 | C | CI run, accuracy: transistor front end, converted by the model |
-| Temperature error after the 27 C trim, 3 sigma | 30 mismatch samples, tt | | | 2.66 | C | CI run, accuracy: transistor front end, converted by the model |
+| Temperature error after the 27 C trim, 3 sigma | 30 mismatch samples, tt | | | 2.87 | C | CI run, accuracy: transistor front end, converted by the model |
+| Temperature error after the 27 C trim, read with the calibration of a power-up at -40 C or 125 C | -40 to 125 C, tt, slow, fast | | 0.18 | 0.48 | C | CI run, accuracy: transistor front end, converted by the model |
+| The same, 3 sigma | 30 mismatch samples, tt | | | 3.17 | C | CI run, accuracy: transistor front end, converted by the model, not met (3.0 C) |
 | Reading shift, 1.62 to 1.98 V | tt, slow, fast | | 0.35 | 0.48 | C | CI run, supply: transistor front end, converted by the model |
-| INL after calibration | codes 8 to 1911 at slow, 1957 at tt, 2008 at fast | | 0.17 | 0.42 | LSB | CI run, linearity: model |
+| INL after calibration | codes 11 to 2039 at tt and slow, 12 to 2039 at fast | | 0.20 | 0.39 | LSB | CI run, linearity: model |
 | Noise per conversion, 27 C | tt, slow, fast | | 0.30 | 0.30 | C rms | CI run, noise: estimate from .noise, not met (0.2 C) |
-| Supply current | tt, 1.8 V | | 250 | | uA | CI run, whole: transistor circuit |
+| Supply current | tt, 1.8 V | | 251 | | uA | CI run, whole: transistor circuit |
 | First code after the start of the supply ramp | normal power-up, every corner | | 56.75 | | us | CI run, whole: transistor circuit |
 | Conversion time | | | 13.5 | | us | 27 CLK periods |
 | Resolution | at 27 C | | 0.118 | | C/LSB | nominal transfer |
-| Calibrated code against an ideal converter | tt, slow, fast, and 27 C on every corner | | 0.16 | 0.16 | C | CI run, whole: transistor circuit |
-| Model against the transistor circuit | 27 C, every corner | | 0.12 | 0.12 | C | CI run, whole |
+| Calibrated code against an ideal converter | tt, slow, fast, and 27 C on every corner | | 0.05 | 0.14 | C | CI run, whole: transistor circuit |
+| Model against the transistor circuit | 27 C, every corner | | 0 | 0.12 | C | CI run, whole |
 
 The noise figure is an estimate, because ngspice's devices are silent in transient. It weights the
 .noise spectra of the front end, the mirror array and the copiers by the copier's own simulated
 sampling transfer and adds quantization. It misses the specification's 0.2 C rms. The supply
 current leaves out the logic, which runs in d_cosim and draws nothing in simulation.
+
+The calibration taken at power-up serves the whole temperature range, so a part that powers up cold
+and heats, or the reverse, reads within the same limits at the corners. Under mismatch the mirror
+units let the calibration and offset currents drift a little against the reference over
+temperature, and a part read at one end of the range with the calibration of a power-up at the
+other misses the 3.0 C limit at three sigma (3.17 C). Reset the part after a large temperature
+change where that matters.
 
 ![Trimmed error against temperature](plots/trimmed_error.png)
 
@@ -95,10 +104,9 @@ at typical from the transistor front end (benches/transfer.json):
 
 T = -66.5429 + 249.0125 u - 8.7553 u^2 - 3.3589 u^3 (C)
 
-The codes run from about 219 at -40 C to 1635 at 125 C at typical. The converter's input range ends
-where its residue does, so after calibration the highest code it can give lies 40 to 140 LSB below
-2047, depending on the corner (1911 at slow, 1957 at tt, 2008 at fast in the linearity runs). That
-is above the 125 C code at every corner.
+The codes run from about 219 at -40 C to 1635 at 125 C at typical. After calibration the converter
+gives every code from 4 to 2047 at tt, slow and fast in the linearity runs, so the range covers
+-40 to 125 C with room at both ends.
 
 To trim one part:
 
@@ -138,8 +146,8 @@ the next reset, so a system should not trust CODE while READY is low.
 |---|---|---|
 | ft_pnp_pair | 383 um2 | drawn |
 | ft_copier | 6,164 um2 each, four used | drawn |
-| ft_mirror | 35,565 um2 | drawn |
-| ft_logic | 43,119 um2 of standard cells, 4443 cells after synthesis | OpenROAD flow, sky130hd (doc/flow.rst) |
+| ft_mirror | 34,552 um2 | drawn |
+| ft_logic | 42,640 um2 of standard cells, 4431 cells after synthesis | OpenROAD flow, sky130hd (doc/flow.rst) |
 
 The op-amps, comparators and switch drivers are not drawn yet.
 
