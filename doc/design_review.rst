@@ -23,7 +23,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - I_A = I_B = Iref/2 and I0 = Iref/4 into each receiving copier, so S' = d Iref + Iref/2 - 2S,
        with levels Iref/4 and 3 Iref/4 as window centres.
      - The whole bench converts both calibrations and the temperature input on transistors
-       (whole bench in the CI run: code 780 against an ideal 781.38 at tt, 205 against 204.82 at slow, 1648 against 1648.00 at fast). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
+       (whole bench in the CI run: code 781 against an ideal 781.38 at tt, 206 against 204.82 at slow, 1649 against 1648.00 at fast). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
        loop with copier gain errors of +1.5 % and -1.5 % (make test). The loop_step bench checks the
        transistor step against the recursion on the mirror array's own lines (step error 0.21 % of
        Iref at tt, 0.24 % at slow, 0.20 % at fast, make blocks).
@@ -45,7 +45,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - serious
      - The first digit comes from idle B1 through its replica in the second sampling period.
        Calibration conversions force their first digit.
-     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 780 against an ideal 781.38 at tt, 205 against 204.82 at slow, 1648 against 1648.00 at fast).
+     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 781 against an ideal 781.38 at tt, 206 against 204.82 at slow, 1649 against 1648.00 at fast).
    * - 5
      - Iref/4 and 3 Iref/4 leave the same residue, so the radix is not measured.
      - moderate
@@ -77,7 +77,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - Supply current at the top of the Iref range.
      - moderate
      - Iref = 10 uA.
-     - whole prints idd_ua: 250 uA at tt in the CI run.
+     - whole prints idd_ua: 251 uA at tt in the CI run.
    * - 11
      - kT/C was overstated and settling needs a faster amplifier.
      - moderate
@@ -139,7 +139,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - serious
      - XSP 6 um wide and the replica receiver 12 um, so the switch saturates at 38 uA at that
        corner (DC sweep) against 21.5 uA for a full-range replica.
-     - whole at slow in the CI run: code 205 against an ideal 204.82 (0.022 C). The rows decisions and
+     - whole at slow in the CI run: code 206 against an ideal 204.82 (0.14 C). The rows decisions and
        decisions_low_supply (decision bench, every corner and 1.62 V) hold at zero wrong decisions.
    * - S2
      - first_code took the first VALID, so counters alone set it (55.75 us at slow with a code 175 C
@@ -153,7 +153,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - moderate
      - Both benches load the front end with ft_mirror and copier-like buses. The settle figures
        judge Ip, Ic, I_A + I_B, ICAL, IOFF, J and the lines REFB, VNC, REFP, VBN and VPC.
-     - startup in the CI run: 0.02 % within 1.91, 4.32 and 0.83 us at tt, slow and fast. loops: 70.0,
+     - startup in the CI run: 0.02 % within 1.91, 4.31 and 0.82 us at tt, slow and fast. loops: 70.0,
        78.8 and 64.0 degrees (PTAT), 63.0, 78.9 and 56.4 degrees (CTAT).
    * - S4
      - copier_loop ran on ideal bias lines with 20 pF, regular PMOS sources and stale level loads.
@@ -169,7 +169,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - Every matched unit in ft_mirror is its own instance.
      - spice/ft_mirror.spice has no m=. make mismatch uses it: the copier error of one pair keeps
        its curvature between 0.04 and 0.09 LSB over 30 samples at tt. make mismatch-loop: the whole
-       circuit over 5 samples at tt converts within 0.04 to 0.20 C of each sample's ideal code.
+       circuit over 5 samples at tt converts within 0.02 to 0.13 C of each sample's ideal code.
    * - S6, P4
      - Noise integrated to a 10 MHz brick wall, ICAL counted per conversion, the two samples
        counted as independent, noiseless bias lines.
@@ -224,9 +224,10 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - serious
      - The PTAT op-amp's loads are 16 by 8 um, the PTAT and CTAT mirrors 4 um long, and TRIM is
        8 bits (-128 to +127 LSB). The op-amp loads, not its input pair, set most of the offset.
-     - make mismatch (front end with the pair and mirror array extracted, ideal conversion): the
-       trim needed spreads from -71 to +63 LSB (sigma 37 LSB), trimmed error 2.49 C at the mean plus
-       three sigma. With the schematic pair and mirror: -85 to +49 LSB, 1.93 C.
+     - make mismatch (front end with the pair and mirror array extracted, ideal conversion, run
+       before IOFF was folded): the trim needed spreads from -71 to +63 LSB (sigma 37 LSB), trimmed
+       error 2.49 C at the mean plus three sigma. With the schematic pair and mirror: -85 to +49 LSB,
+       1.93 C. temp_error_mismatch in the CI run: 2.87 C.
 
 Third round
 -----------

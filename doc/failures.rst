@@ -424,4 +424,8 @@ Whole-circuit run time (attempts 1 to 3)
    code did not, and Gear integration in place of the trapezoidal rule was slower than both and was
    stopped after 18 minutes. Through signoff sim, a run at tt then took 13.7 CPU minutes with four to five
    cores busy. With the copier of the third attempt under Decisions under mismatch, which was not
-   kept, the three corners took 15.3, 16.1 and 15.1 CPU minutes with four to six cores busy. Not met.
+   kept, the three corners took 15.3, 16.1 and 15.1 CPU minutes with four to six cores busy. Not met
+   on that machine. On the machine of the .ci/run of e43707b, the same kind of run took 5.1 CPU
+   minutes at tt through make main, the whole bench's runs at slow and fast ended about 6 minutes
+   after they started with every core busy, and the whole .ci/run took 127 CPU minutes and 23.3
+   minutes on 8 cores, so the row was taken off the open list. The decks were not made faster.

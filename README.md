@@ -85,17 +85,15 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 | `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.15 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
 | `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 206 against an ideal 204.82 at -40 C, 769 against 770.03 at 27 C, 1618 against 1620.07 at 125 C; ff: 228 against 228.46, 790 against 789.61, 1643 against 1643.66; within 0.23 C everywhere, first code at 56.75 us |
 
-One whole-circuit run (57 us, about 600 devices and the logic) took 13.5 CPU minutes at tt on an
+One whole-circuit run (57 us, about 600 devices and the logic) took 5.1 CPU minutes at tt on an
 otherwise idle machine, measured with `/usr/bin/time` on `make main` in a fresh clone, which also builds
-the logic and the drawn cells and extracts them. The whole bench relaxes reltol to 3e-4 in its own
-deck, which gave the same digits in every conversion as the configuration's 1e-4 at tt, slow and fast
-(doc/failures.rst). It now also runs the copier error and decision benches for the model beside its
-transient, which adds about 4 CPU minutes. The model benches (accuracy, supply and
-linearity) take about 5 CPU minutes each, most of it in those two block benches, and accuracy runs 33
-times. The logic's OpenROAD flow takes about 40 CPU minutes on 2 cores. The `.ci/run` of 577c7f7 on a
-clean clone with an empty HOME took 55.4 minutes on 8 cores and 348 CPU minutes (user and system),
-measured with `/usr/bin/time`, against the 30 minutes and 160 CPU minutes aimed at, so the run time
-stays listed in signoff/pending.
+the logic and the drawn cells and extracts them. That includes the copier error and decision benches
+that the whole bench runs for the model beside its transient. The whole bench relaxes reltol to 3e-4
+in its own deck, which gave the same digits in every conversion as the configuration's 1e-4 at tt,
+slow and fast (doc/failures.rst). The `.ci/run` of e43707b on a clean clone with an empty HOME took
+23.3 minutes on 8 cores and 127 CPU minutes (user and system), measured with `/usr/bin/time`, against
+the 30 minutes and 160 CPU minutes aimed at. Earlier runs on a slower machine took 13.5 CPU minutes
+for one whole run and 348 CPU minutes for `.ci/run` (doc/failures.rst).
 
 ## Layout
 

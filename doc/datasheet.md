@@ -59,7 +59,7 @@ The clock and reset were simulated through 100 ohm source impedances with 2 ns e
 
 Each figure names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. "CI run" is `signoff run signoff/foytherm.toml` as `.ci/run` made it on a clean
-clone of 577c7f7, and the plots on this page come from that run's folder (doc/plots/sources.txt). The corners are tt (27 C, 1.8 V), slow (ss, -40 C, 1.62 V) and fast (ff, 125 C, 1.98 V). In every
+clone of e43707b, and the plots on this page come from that run's folder (doc/plots/sources.txt). The corners are tt (27 C, 1.8 V), slow (ss, -40 C, 1.62 V) and fast (ff, 125 C, 1.98 V). In every
 transistor run the 1:8 pair, the four copiers and the mirror array are extracted from their layouts
 (capacitance only) and the op-amps, comparators and switch drivers are schematics.
 
