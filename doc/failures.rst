@@ -95,6 +95,14 @@ Reading drift after the power-up calibration
    accuracy at each corner). Calibration A moved to within 10 LSB of its nominal value, so the
    calibration check's windows were derived again (doc/calibration_check.rst).
 
+Held calibration under mismatch
+   The same 30 mismatch samples at tt, read with the calibration of a power-up at the other end of
+   the range, give 3.17 C at the mean plus three sigma against 3.0 C (project row
+   temp_error_held_calibration_mismatch, CI run of e43707b), while each sample calibrated at the
+   reading temperature gives 2.87 C. Mismatch of the mirror units makes ICAL and IOFF each drift
+   against I_A + I_B from -40 to 125 C with a sigma of 2.5 to 2.7 LSB, and a held calibration
+   carries that drift into the code. No attempt has been made yet, and the row is listed.
+
 Untrimmed spread under mismatch
    make mismatch spread the untrimmed code over -134 to +76 LSB and gave a trimmed error of 2.65 C
    at the mean plus three sigma. A sensitivity run (1 mV in each group's gates, scaled by the kit's

@@ -129,8 +129,7 @@ cells and every buffer that the flow inserted, and leaves out the fill cells.
 Results
 -------
 
-The flow bench of one ``signoff run -j 8 signoff/foytherm.toml`` on the present calibration check
-printed the following.
+The flow bench of the ``.ci/run`` of e43707b printed the following.
 
 .. list-table::
    :header-rows: 1

@@ -92,8 +92,9 @@ that the whole bench runs for the model beside its transient. The whole bench re
 in its own deck, which gave the same digits in every conversion as the configuration's 1e-4 at tt,
 slow and fast (doc/failures.rst). The `.ci/run` of e43707b on a clean clone with an empty HOME took
 23.3 minutes on 8 cores and 127 CPU minutes (user and system), measured with `/usr/bin/time`, against
-the 30 minutes and 160 CPU minutes aimed at. Earlier runs on a slower machine took 13.5 CPU minutes
-for one whole run and 348 CPU minutes for `.ci/run` (doc/failures.rst).
+the 30 minutes and 160 CPU minutes aimed at. Earlier measurements of nearly the same decks, on the
+machine of those runs, gave 13.5 CPU minutes for one whole run and 348 CPU minutes for `.ci/run`
+(doc/failures.rst).
 
 ## Layout
 

@@ -104,9 +104,9 @@ at typical from the transistor front end (benches/transfer.json):
 
 T = -66.5429 + 249.0125 u - 8.7553 u^2 - 3.3589 u^3 (C)
 
-The codes run from about 219 at -40 C to 1635 at 125 C at typical. After calibration the converter
-gives every code from 4 to 2047 at tt, slow and fast in the linearity runs, so the range covers
--40 to 125 C with room at both ends.
+The codes run from about 219 at -40 C to 1635 at 125 C at typical. After calibration the linearity
+runs reach codes 3 to 2047 at tt and slow and 4 to 2047 at fast, with no missing code between 11
+(12 at fast) and 2039, so the range covers -40 to 125 C with room at both ends.
 
 To trim one part:
 
