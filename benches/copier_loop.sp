@@ -52,7 +52,7 @@ RCALNC VNC CALNC 10meg
 XCAL CALBUS CALTX CALREP VDD VDD VSS VSS VSS CALBN CALNC VDD VSS ft_copier
 XCALS1 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCALS2 CALSM xmir.refp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCALSC CALS xmir.vpc CALSM VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCALSC CALS xmir.vpc CALSM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VCALON CALON 0 0
 XCALSW CALS CALON CALBUS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCALDP CALS CALOFF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

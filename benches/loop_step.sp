@@ -43,8 +43,9 @@ RSTEP STEP_L STEP 500
 * source the sum into IINP through the mirror's output stage
 XSPD SUM SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; the mirror's PMOS unit, 8 for up to 13 uA
 XSPO IINP_M SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; 1:1 copy
-XSPC IINP_S VPC2 IINP_M VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the mirror's IINP cascode
-XSBC VPC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one Ic/5 unit, about the mirror's VPC current
+XSPC IINP_S VPC2 IINP_M VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; the mirror's IINP cascode
+XSBC VPC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=16 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; the mirror's two VPC devices
+XSBP VPC2 IP2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=16 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XSBD VPC2 VPC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the mirror's VPC diode
 VMINP IINP_S IINP 0
 

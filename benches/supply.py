@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""reading shift between the supply limits through the converter model"""
+"""reading shift between the supply limits through the converter model
+
+The codes are whole numbers, so their difference moves by up to one LSB with where the input falls
+within an LSB. shift_c is therefore taken from the real-valued codes that the model predicts from the
+same sampled currents; the codes and their shift in C are printed beside it.
+"""
 
 import model
 
@@ -21,12 +26,15 @@ def main():
     cases = [(f"v{k}", currents[k], 0) for k in range(len(SUPPLIES))]
     codes, predicted = model.run_model(env, image, params, cases)
     low, high = codes["v0"][0], codes["v1"][0]
-    shift = model.measure.temperature(high, transfer) - model.measure.temperature(low, transfer)
+    code_shift = model.measure.temperature(high, transfer) - model.measure.temperature(low, transfer)
+    shift = (model.measure.temperature(predicted["v1"], transfer)
+             - model.measure.temperature(predicted["v0"], transfer))
     print(f"code_162 = {low}")
     print(f"code_198 = {high}")
     print(f"predicted_162 = {predicted['v0']:.2f}")
     print(f"predicted_198 = {predicted['v1']:.2f}")
-    print(f"shift_lsb = {high - low}")
+    print(f"shift_lsb = {predicted['v1'] - predicted['v0']:.2f}")
+    print(f"code_shift_c = {abs(code_shift):.3f}")
     print(f"shift_c = {abs(shift):.3f}")
 
 

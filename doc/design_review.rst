@@ -307,3 +307,9 @@ extracted unless the row says otherwise.
      - serious
      - IOFF from two REFP units through a cascoded 1:1 mirror.
      - temp_error_held_calibration in the CI run.
+   * - T10
+     - From 1.62 to 1.98 V the reading moved 0.67 C at ss, 125 C: the PMOS output drains followed
+       VDD.
+     - serious
+     - l=1 PMOS cascodes; VPC's current from the IC and IP lines like Iref.
+     - supply_shift_hot_cold in the CI run.

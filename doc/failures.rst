@@ -22,6 +22,24 @@ Supply shift of 6 LSB
    across the units. The supply bench then gave 2.0 LSB at tt, 3.5 LSB at slow and 2.0 LSB at fast
    (ideal conversion, without the model).
 
+Supply shift of 6 LSB at 125 C
+   The supply bench converted only at each corner's own temperature and judged whole codes, so it
+   missed the shift when hot: 0.67 C at slow and 0.54 C at tt at 125 C in the real-valued codes (row
+   supply_shift_hot_cold, mirror extracted). A DC probe of the array at tt, 125 C with the front end
+   held at 1.62 V showed the PMOS output units' drains moving 21 mV with VDD: 14 mV from the l=0.5
+   cascodes and 7 mV from VPC, whose current came from an uncascoded w=0.5 l=4 device on VBN, itself
+   fed by uncascoded REFP units. I_A + I_B then rose 0.22 % and Ip's copy 0.29 % while the sunk Ic part
+   of Iin rose 0.07 %. The cascodes are now l=1 at twice the width, and VPC's current comes from two
+   l=16 devices on the IC and IP lines, mixed like Iref. A first version took it from the IP line alone
+   (w=3.5 l=16): the row gave 0.24 to 0.34 C, but VPC's depth below VDD then stayed level over
+   temperature instead of falling as it does with Iref, the code's span from -40 to 125 C grew 0.95 %
+   at tt, and the accuracy bench gave temp_error 0.86 C at tt and 0.86 C at fast (was 0.18 and 0.22)
+   and temp_error_mismatch 3.25 C (was 2.87), so it was not kept. With the mix the span is within 0.1 %
+   of the old one at tt, slow and fast (DC probe, schematic), and the row gives 0.19 to 0.37 C. An IC-
+   line device alone raised VPC by 30 mV at 125 C and left 4.4 LSB at ss, 125 C; l=2 cascodes gained
+   0.2 LSB more but would have doubled the drain area on every output again (same probe). The front
+   end's own part, up to 2.2 LSB at ss, 125 C, is unchanged.
+
 Front end
 ---------
 

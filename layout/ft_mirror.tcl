@@ -10,14 +10,14 @@ set n_unit_l 8
 
 # single devices: name, device, w, l, drain, gate, source
 set p_singles {
-    XMAC   sky130_fd_pr__pfet_01v8_lvt 4  0.5 IA     VPC  IAM
-    XMBC2  sky130_fd_pr__pfet_01v8_lvt 4  0.5 IB     VPC  IBM
-    XM0C   sky130_fd_pr__pfet_01v8_lvt 2  0.5 I0     VPC  I0M
-    XMOPC  sky130_fd_pr__pfet_01v8_lvt 2  0.5 OFFD   VPC  OFFPM
-    XMCALC sky130_fd_pr__pfet_01v8_lvt 3  0.5 ICAL   VPC  ICALM
-    XMLLC  sky130_fd_pr__pfet_01v8_lvt 16 0.5 LVLLO  VPC  LVLLOM
-    XMLHC  sky130_fd_pr__pfet_01v8_lvt 10 0.5 LVLHI  VPC  LVLHIM
-    XMINPC sky130_fd_pr__pfet_01v8_lvt 8  0.5 IINP   VPC  IINPM
+    XMAC   sky130_fd_pr__pfet_01v8_lvt 8  1   IA     VPC  IAM
+    XMBC2  sky130_fd_pr__pfet_01v8_lvt 8  1   IB     VPC  IBM
+    XM0C   sky130_fd_pr__pfet_01v8_lvt 4  1   I0     VPC  I0M
+    XMOPC  sky130_fd_pr__pfet_01v8_lvt 4  1   OFFD   VPC  OFFPM
+    XMCALC sky130_fd_pr__pfet_01v8_lvt 6  1   ICAL   VPC  ICALM
+    XMLLC  sky130_fd_pr__pfet_01v8_lvt 32 1   LVLLO  VPC  LVLLOM
+    XMLHC  sky130_fd_pr__pfet_01v8_lvt 20 1   LVLHI  VPC  LVLHIM
+    XMINPC sky130_fd_pr__pfet_01v8_lvt 16 1   IINP   VPC  IINPM
     XMBD   sky130_fd_pr__pfet_01v8_lvt 4  4   REFB   REFB VDD
     XMBC   sky130_fd_pr__pfet_01v8_lvt 4  4   VNC    REFB VDD
     XMBPD  sky130_fd_pr__pfet_01v8_lvt 1  8   VPC    VPC  VDD
@@ -26,12 +26,16 @@ set n_singles {
     XMRFC  sky130_fd_pr__nfet_01v8 4   1  REFP  VNC  REFF
     XMPFC  sky130_fd_pr__nfet_01v8 4   1  PIP   VNC  PIPF
     XMBND  sky130_fd_pr__nfet_01v8 4   4  VBN   VBN  VSS
-    XMBP   sky130_fd_pr__nfet_01v8 0.5 4  VPC   VBN  VSS
+    XMBPC  sky130_fd_pr__nfet_01v8 2.25 16 VPC  IC   VSS
+    XMBPP  sky130_fd_pr__nfet_01v8 1.75 16 VPC  IP   VSS
     XMODC  sky130_fd_pr__nfet_01v8 1   1  OFFD  VNC  OFFDM
     XMOFFC sky130_fd_pr__nfet_01v8 1   1  IOFF  VNC  IOFFM
     XMINNC sky130_fd_pr__nfet_01v8 2   1  IINN  VNC  IINNM
     XMBCD  sky130_fd_pr__nfet_01v8 0.5 16 VNC   VNC  VSS
 }
+
+# the input lines run only in the lower channel, so an n single on them joins it there
+set lower_nets {IP IC}
 
 # Unit arrays, top row first. Each letter is one unit (prefix, gate, drain),
 # d is a dummy. Every group mirrors through the array's centre, and the end
@@ -268,7 +272,7 @@ proc draw_array {name spec x0 y0} {
 
 # draw a row of single devices from x0 with their ring bottoms at y0
 proc draw_singles {type singles x0 y0 channel} {
-    global pins rising
+    global pins rising lower_nets
     set x $x0
     set top $y0
     foreach {name device w l drain gate source} $singles {
@@ -306,6 +310,8 @@ proc draw_singles {type singles x0 y0 channel} {
         foreach {net px py} $device_pins {
             if {$type eq "p"} {
                 lappend pins($channel) [list $net $px $py metal2]
+            } elseif {$net in $lower_nets} {
+                lappend pins(lower) [list $net $px $py metal2]
             } else {
                 lappend rising [list $net $px $py]
             }
