@@ -31,17 +31,17 @@ V0 has 8 counts to the LSB. The constants sit in rtl/ft_calibration_check.sv.
        Iref/8 off and copier errors of 2 % (20,000 random conversions in the script below).
    * - Calibration A
      - A's value lies outside the window about its nominal r = -1/4 (code 768)
-     - -74 to +84 LSB
-     - The runs and the model need -65.1 to +74.7 LSB. 8.9 LSB is left at the nearer end.
+     - -84 to +94 LSB
+     - The runs and the model need -79.4 to +89.3 LSB. 4.6 LSB is left at the nearer end.
    * - B against A
      - V0 of B less V0 of A differs from one unit by more than the bound
      - 26 LSB
-     - The runs and the model need 16.9 LSB. 9.1 LSB is left.
+     - The runs and the model need 16.3 LSB. 9.8 LSB is left.
    * - Radix
      - the radix error (numerator over denominator) reaches the bound
      - 2^-6 (1.56 %)
-     - The runs and the model need 1.07 %. 0.49 % is left, and 0.80 % over the largest radix error
-       simulated (0.76 % at ss, 125 C, 1.62 V). The test is strict, so a zero denominator, which
+     - The runs and the model need 1.03 %. 0.53 % is left, and 0.82 % over the largest radix error
+       simulated (0.74 % at ss, 125 C, 1.62 V). The test is strict, so a zero denominator, which
        would saturate the divider, always fails.
 
 Raw runs of 2 or of 0 are not a fault on their own. The residue can stay in range near its fixed
@@ -82,7 +82,7 @@ Where the windows come from
 ---------------------------
 
 The windows come from the offsets and gains that the built circuit has, not from the trim range.
-IOFF sinks 0.2503 to 0.2506 (I_A + I_B) at every condition below, so calibration A decodes within
+IOFF sinks 0.2502 to 0.2505 (I_A + I_B) at every condition below, so calibration A decodes within
 10 LSB of its nominal value in every whole run, and the mismatch of the calibration currents sets
 most of the calibration A window.
 
@@ -117,80 +117,84 @@ the sequencer forces. The runs below are the whole bench at tt, fast and the 27 
      - Radix
      - Run less model, cal A and radix
    * - tt, and its 27 C run
-     - 0211112222100, 2011111011000
-     - +5.12
-     - -1.50
-     - -0.098 %
-     - +6.88 LSB, -0.155 %
+     - 0211112210111, 2011111012100
+     - +5.00
+     - -1.88
+     - -0.123 %
+     - +6.75 LSB, -0.171 %
    * - slow, ss -40 C 1.62 V
-     - 1211111000000, 2011112210011
-     - +2.62
-     - +1.88
-     - +0.121 %
-     - +4.38 LSB, +0.089 %
+     - 1211111012111, 2011112210121
+     - +3.00
+     - +1.75
+     - +0.113 %
+     - +4.50 LSB, +0.073 %
    * - fast
-     - 0211111122222, 2011111100001
-     - +1.38
-     - -2.62
-     - -0.173 %
-     - +3.25 LSB, -0.238 %
+     - 0211111110110, 2011111221121
+     - +0.88
+     - -3.12
+     - -0.207 %
+     - +2.88 LSB, -0.264 %
    * - slow at 27 C, ss 27 C 1.62 V
-     - 1211112112221, 2011100001111
+     - 1211112112221, 2011100121122
      - +7.25
-     - +2.75
-     - +0.178 %
-     - +8.62 LSB, +0.170 %
+     - +2.62
+     - +0.170 %
+     - +8.62 LSB, +0.162 %
    * - fast at 27 C
-     - 0211111122111, 2011111111122
+     - 0211111110111, 2011111111011
      - +1.00
-     - -1.12
-     - -0.074 %
-     - +3.00 LSB, -0.154 %
+     - -1.50
+     - -0.099 %
+     - +3.12 LSB, -0.180 %
    * - ss 125 C 1.62 V
-     - 0211100121110, 2011222221110
-     - +9.88
-     - +12.00
-     - +0.758 %
-     - +11.12 LSB, +0.831 %
+     - 0211100121121, 2011222222210
+     - +9.75
+     - +11.62
+     - +0.735 %
+     - +11.12 LSB, +0.801 %
    * - ff -40 C 1.62 V
-     - 1211111111012, 2011111111110
-     - -0.38
+     - 1211111111121, 2011111111111
+     - -0.25
      - +0.25
      - +0.016 %
      - +2.00 LSB, -0.073 %
    * - ff 27 C 1.62 V
-     - 1211111110012, 2011111111000
-     - +0.62
-     - -1.00
-     - -0.066 %
-     - +2.50 LSB, -0.138 %
+     - 1211111111211, 2011111112221
+     - +0.50
+     - -1.25
+     - -0.082 %
+     - +2.50 LSB, -0.155 %
    * - ff 125 C 1.62 V
-     - 1211111110001, 2011111112221
-     - +0.75
-     - -1.50
-     - -0.099 %
-     - +2.38 LSB, -0.139 %
+     - 0211111110012, 2011111221110
+     - +0.62
+     - -2.75
+     - -0.182 %
+     - +2.38 LSB, -0.230 %
 
 The streams are the comparators' own decisions. The first digit of calibration A sits on the low
 level, so it reads 0 or 1, and the sequencer forces it to 1.
 
 The model's copier gain errors are only -0.07 to +0.09 %, while the runs show radix errors of
--0.17 to +0.76 %, so most of the loop's radix error does not come from the copier's DC gain. At ss,
-125 C and 1.62 V the run's radix error is 0.76 %, while the copier error bench there gives a gain
+-0.21 to +0.74 %, so most of the loop's radix error does not come from the copier's DC gain. At ss,
+125 C and 1.62 V the run's radix error is 0.74 %, while the copier error bench there gives a gain
 error of -0.07 %. The cause was not traced. A first radix window of 2^-7 (0.78 %), taken before the
 whole circuit ran at that condition, rejected the good pair of an earlier version of the circuit
 there at every repeat (1.11 %). Each bound is built as follows:
 
 * Every condition with a whole run is expected at its run's figures. Every other condition is
   expected at its model figures moved by the largest model misses of the runs in either direction
-  (+2.0 to +11.1 LSB of calibration A, -3.6 to +13.1 LSB of B against A, -0.238 to +0.831 % of
+  (+2.0 to +11.1 LSB of calibration A, -4.0 to +12.6 LSB of B against A, -0.264 to +0.800 % of
   radix).
 * Copier mismatch moves every copier's offset by 13.5 nA and its gain by 0.14 % either way, the
   whole spread of the copier error over 30 samples in make mismatch (-1.6 to -15.1 nA). This moves
   calibration A by -8.4 to +8.3 LSB, B against A by -2.3 to +2.4 LSB and the radix by ±0.15 %.
-* Mismatch of the currents moves calibration A with a sigma of 10.8 LSB at tt, 14.2 LSB at slow
-  and 8.4 LSB at fast (30 samples each), and each condition takes four sigma of the corner with its
-  process. Mismatch moves B against A and the radix by less than 0.2 LSB and 0.01 %.
+* Mismatch of the currents moves calibration A with a sigma of 13.7 LSB at tt, 17.8 LSB at slow
+  and 10.7 LSB at fast (30 samples each), and each condition takes four sigma of the corner with its
+  process. Mismatch moves B against A and the radix by less than 0.2 LSB and 0.01 %. The array
+  before its l=1 cascodes gave 10.8, 14.2 and 8.4 LSB on other mismatch draws, because new devices
+  change the order of ngspice's draws; the units' own spreads are alike in both sets (0.44 to
+  0.52 % for I_A, 1.25 to 1.27 % for ICAL, 1.6 to 1.9 % for IOFF at tt), and the windows were
+  widened by 10 LSB at each end to keep four sigma of the present set.
 
 .. list-table::
    :header-rows: 1
@@ -200,20 +204,20 @@ there at every repeat (1.11 %). Each bound is built as follows:
      - Needed
      - Window
    * - Calibration A, low
-     - ss -40 C 1.62 V with res and cap low (model -2.1, miss +2.0), copier -8.4, four sigma -56.6
-     - -65.1 LSB
-     - -74 LSB
+     - ss -40 C 1.62 V (model -1.75, miss +2.0), copier -8.4, four sigma -71.3
+     - -79.4 LSB
+     - -84 LSB
    * - Calibration A, high
-     - ss 125 C 1.62 V (run +9.9 LSB), copier +8.3, four sigma +56.6
-     - +74.7 LSB
-     - +84 LSB
+     - ss 125 C 1.62 V (run +9.75 LSB), copier +8.25, four sigma +71.3
+     - +89.3 LSB
+     - +94 LSB
    * - B against A
-     - ff -40 C 1.98 V (model +1.4, miss +13.1), copier +2.4
-     - 16.9 LSB
+     - ff -40 C 1.98 V (model +1.25, miss +12.6), copier +2.4
+     - 16.3 LSB
      - 26 LSB
    * - Radix
-     - ff -40 C 1.98 V (model +0.089 %, miss +0.831 %), copier +0.152 %
-     - 1.07 %
+     - ff -40 C 1.98 V (model +0.081 %, miss +0.800 %), copier +0.152 %
+     - 1.03 %
      - 2^-6 (1.56 %)
 
 Every good calibration pair of the runs above is accepted. Each of the streams 1211120202020,
@@ -225,8 +229,8 @@ What the check lets through
 
 A stream that sticks at one extreme late in a conversion looks like a residue near a fixed point,
 and the windows catch it only if it moves the value far enough. The script sticks each run's
-calibration A or B at 0 or at 2 from every digit on. Over the nine distinct runs, 288 of the 406
-pairs pass. 44 of them move the run's first code by more than 5 LSB, the worst by 32 LSB. Each of
+calibration A or B at 0 or at 2 from every digit on. Over the nine distinct runs, 305 of the 424
+pairs pass. 45 of them move the run's first code by more than 5 LSB, the worst by 31 LSB. Each of
 these is calibration A stuck from its fourth to its eighth digit or calibration B stuck from its
 fifth to its seventh.
 

@@ -46,19 +46,19 @@ The whole circuit at the crossings of 1.62 V is ``make crossings-whole``, whose 
      - ptat_pm_deg 79, ctat_pm_deg 73.88
      - ptat_pm_deg 59.96, ctat_pm_deg 58.02
    * - mirror_dc (mirror array)
-     - iref_ua 9.333
-     - iref_ua 9.73
-     - iref_ua 9.616
-     - iref_ua 9.466
-     - iref_ua 9.745
-     - iref_ua 9.333
+     - iref_ua 9.371
+     - iref_ua 9.691
+     - iref_ua 9.622
+     - iref_ua 9.42
+     - iref_ua 9.7
+     - iref_ua 9.371
    * - copier_loop (copier)
-     - pm_deg 58.79
-     - pm_deg 52.6
-     - pm_deg 51.15
-     - pm_deg 62.59
-     - pm_deg 54.77
-     - pm_deg 55.51
+     - pm_deg 58.78
+     - pm_deg 52.72
+     - pm_deg 51.02
+     - pm_deg 62.6
+     - pm_deg 54.93
+     - pm_deg 55.49
    * - decision (replica and comparators)
      - decision_errors 0
      - decision_errors 0

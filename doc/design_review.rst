@@ -285,10 +285,10 @@ extracted unless the row says otherwise.
        window of the trim range would have rejected every good calibration at slow.
      - serious
      - Windows from the circuit's own currents, copier figures and whole runs over the corners,
-       their 27 C runs, the crossings and mismatch: calibration A -74 to +84 LSB, B against A
+       their 27 C runs, the crossings and mismatch: calibration A -84 to +94 LSB, B against A
        26 LSB, radix 2^-6. A first radix window of 2^-7 rejected a good calibration at ss, 125 C,
        1.62 V (1.1 %, doc/failures.rst).
-     - make calibration-windows: -65.1 to +74.7 LSB, 16.9 LSB and 1.07 % needed. The logic bench
+     - make calibration-windows: -79.4 to +89.3 LSB, 16.3 LSB and 1.03 % needed. The logic bench
        accepts the calibration pair of every whole run at the corners, their 27 C runs and make
        crossings-whole, each with its run's own first code.
    * - T8

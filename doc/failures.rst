@@ -38,7 +38,10 @@ Supply shift of 6 LSB at 125 C
    of the old one at tt, slow and fast (DC probe, schematic), and the row gives 0.19 to 0.37 C. An IC-
    line device alone raised VPC by 30 mV at 125 C and left 4.4 LSB at ss, 125 C; l=2 cascodes gained
    0.2 LSB more but would have doubled the drain area on every output again (same probe). The front
-   end's own part, up to 2.2 LSB at ss, 125 C, is unchanged.
+   end's own part, up to 2.2 LSB at ss, 125 C, is unchanged. The new devices also changed the order of
+   ngspice's mismatch draws: over the new 30 samples calibration A spreads with a sigma of 13.7 LSB at
+   tt against 10.8 (the units' own spreads are alike), so make calibration-windows needed -79.4 to
+   +89.3 LSB against the logic's -74 to +84, and the window is now -84 to +94 LSB.
 
 Front end
 ---------

@@ -29,8 +29,8 @@ module ft_calibration_check (
 
     // Windows from doc/calibration_check.rst: calibration A's offset from its nominal value,
     // calibration B against A less one unit, both in LSB, and the radix error as a power of two
-    localparam int CAL_A_LOW_LSB  = -74;
-    localparam int CAL_A_HIGH_LSB = 84;
+    localparam int CAL_A_LOW_LSB  = -84;
+    localparam int CAL_A_HIGH_LSB = 94;
     localparam int SPAN_LIMIT_LSB = 26;
     localparam int RADIX_SHIFT    = 6;
 
