@@ -313,3 +313,8 @@ extracted unless the row says otherwise.
      - serious
      - l=1 PMOS cascodes; VPC's current from the IC and IP lines like Iref.
      - supply_shift_hot_cold in the CI run.
+   * - T11
+     - Three ideal 20 fF capacitors set the switch driver's break pulses.
+     - minor
+     - cap_mim_m3_1 units of 3 by 3 um.
+     - tests/test_ideal_elements.py fails on any ideal element that is not a wire estimate.

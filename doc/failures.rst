@@ -179,6 +179,18 @@ Whole circuit too slow to simulate
    and last to close, and each control needs only an inverter and a NOR gate. A whole run then took
    about 16 minutes at tt.
 
+Ideal capacitors setting the break pulses
+   The break-pulse generator's stage loads CD2, CD4 and CD6 were ideal 20 fF capacitors labelled as
+   stage loads, not wire estimates, and they set the pulses' timing; the specification wants the kit's
+   capacitors where it has them. tests/test_ideal_elements.py now lists every ideal element of the
+   schematics and fails on one that is not a labelled wire estimate; it failed on these three. They are
+   now cap_mim_m3_1 units of 3 by 3 um, 19.8 fF at tt. A probe of the driver alone (CLK through 500
+   Ohm) gives BRK 4.12 ns wide at tt against 4.13 ns before; the kit's capacitor corners move it to
+   6.29 ns at ss, -40 C, 1.62 V (5.90 before) and 3.42 ns at ff, 125 C, 1.98 V (3.57 before). The whole
+   bench at tt, slow and fast gives the same codes as before the change. copier_error at the two
+   crossings of the listed copier_curvature_crossing gives 1.61 and 2.12 LSB against 1.61 and 2.08
+   before, and the noise estimate at tt is unchanged (0.2985 C rms).
+
 Memory gates at VDD after power-up
    The memory gates float to VDD while the supply ramps, and the amplifier's 10 uA output branch
    slews the 8 pF hold capacitor at under 2 V/us, so the first calibration started with copiers far

@@ -22,9 +22,9 @@ XD5N D5 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 
 XD5P D5 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=1.84 ps=1.84
 XD6N D6 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD6P D6 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=1.84 ps=1.84
-CD2 D2 VSS 20f   ; stage load, sets the path break near 3 ns
-CD4 D4 VSS 20f
-CD6 D6 VSS 20f
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   ; 20 fF stage load, sets the path break near 4 ns at tt
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCD6 D6 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * path break BRK = CLK and not D3 (D3 is CLK delayed and inverted)
 XB1N1 BRKN CLK B1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -80,7 +80,7 @@ Runs outside CI. Each names the cells that it takes extracted, and the rest is s
 | `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted, run before IOFF was folded from REFP units | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
 | `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.02 to 0.13 C of the ideal conversion of each sample's own currents, calibration A -9.4 to +22.1 LSB about its nominal value, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
-| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -79.4 to +89.3 LSB about its nominal value, B against A 16.3 LSB, radix 1.03 %, against -84 to +94 LSB, 26 LSB and 1.56 % in the logic (doc/calibration_check.rst). IOFF is 0.2502 to 0.2505 of I_A + I_B at every condition. copier_error's curve deviates 1.61 and 2.08 LSB from its line at 125 C with high passives (listed) |
+| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -79.4 to +89.3 LSB about its nominal value, B against A 16.3 LSB, radix 1.03 %, against -84 to +94 LSB, 26 LSB and 1.56 % in the logic (doc/calibration_check.rst). IOFF is 0.2502 to 0.2505 of I_A + I_B at every condition. copier_error's curve deviates 1.61 and 2.08 LSB from its line at 125 C with high passives (listed; rerun at those two conditions after the switch driver's stage loads became kit capacitors: 1.61 and 2.12 LSB) |
 | `make starts`: whole circuit at slow and at ss, 27 C, 1.62 V from three starts, every memory gate held at ground with both latches low, every gate at VDD with both latches high (bench switches released with RST_N), and logic outputs unknown until the first clock edge (a test wrapper); pair, copiers and mirror array extracted, run before IOFF was folded from REFP units | every start gives the ideal converter's code: 205 against 204.82 at slow and 769 against 770.03 at ss, 27 C (0.02 and 0.12 C), first code at 56.75 us. At the end of the bias wait the memory gates, drains, buses, replica line and latches agree to the millivolt in all three starts. At slow, calibration A's last digit differs after the start with the gates at VDD (0.12 LSB), with the same code |
 | `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.02 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
 | `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 211 against an ideal 210.15 at -40 C, 774 against 774.53 at 27 C, 1625 against 1626.08 at 125 C; ff: 226 against 226.99, 788 against 788.20, 1641 against 1640.74; within 0.13 C everywhere, first code at 56.75 us |
