@@ -51,7 +51,10 @@ READY are held low, from the level of RST_N alone.
 | Junction temperature | -40 | | 125 | C |
 | Clock frequency | | 2 | | MHz |
 | Clock duty cycle | | 50 | | % |
-| Supply ramp before RST_N is released | | 10 | | us |
+| Supply ramp before RST_N is released | 10 | | 1000 | us |
+
+A faster ramp, at power-up or after a dip, can leave the front end oscillating at -40 C and 1.98 V,
+so that no code comes.
 
 The clock and reset were simulated through 100 ohm source impedances with 2 ns edges.
 
