@@ -46,11 +46,12 @@ V0 has 8 counts to the LSB. The constants sit in rtl/ft_calibration_check.sv.
 
 Raw runs of 2 or of 0 are not a fault on their own. The residue can stay in range near its fixed
 points S = 5/6 Iref (raw 2, 2, 2, ...) and S = 1/6 Iref (raw 0, 0, 0, ...). Calibration A of the
-whole bench ends in 000000 at slow and in 22222 at fast, and both convert correctly (206 against an
-ideal 204.82, and 1649 against 1648.00). A test on raw tails would reject those runs, and their
-repeats would fail the same way. Such tails are left to the windows. The stream 1212222222222 as
-calibration A decodes at -42.6 LSB, inside the calibration A window, and is caught by B against A
-and by the radix (46.2 LSB and 2.69 % with the tt run's calibration B).
+whole bench ended in 000000 at slow and in 22222 at fast before the mirror's l=1 cascodes, and both
+converted correctly (206 against an ideal 204.82, and 1649 against 1648.00). A test on raw tails
+would reject such runs, and their repeats would fail the same way. Such tails are left to the
+windows. The stream 1212222222222 as calibration A decodes at -42.6 LSB, inside the calibration A
+window, and is caught by B against A and by the radix (45.8 LSB and 2.67 % with the tt run's
+calibration B).
 
 Repeats
 -------

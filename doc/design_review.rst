@@ -23,7 +23,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - I_A = I_B = Iref/2 and I0 = Iref/4 into each receiving copier, so S' = d Iref + Iref/2 - 2S,
        with levels Iref/4 and 3 Iref/4 as window centres.
      - The whole bench converts both calibrations and the temperature input on transistors
-       (whole bench in the CI run: code 781 against an ideal 781.38 at tt, 206 against 204.82 at slow, 1649 against 1648.00 at fast). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
+       (whole bench in the CI run: code 781 against an ideal 781.64 at tt, 211 against 210.15 at slow, 1645 against 1643.95 at fast). The logic test bench converts 528 inputs from 0.12 to 0.88 through a behavioural
        loop with copier gain errors of +1.5 % and -1.5 % (make test). The loop_step bench checks the
        transistor step against the recursion on the mirror array's own lines (step error 0.21 % of
        Iref at tt, 0.24 % at slow, 0.20 % at fast, make blocks).
@@ -45,7 +45,7 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - serious
      - The first digit comes from idle B1 through its replica in the second sampling period.
        Calibration conversions force their first digit.
-     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 781 against an ideal 781.38 at tt, 206 against 204.82 at slow, 1649 against 1648.00 at fast).
+     - The whole bench prints the digit streams of both calibrations (whole bench in the CI run: code 781 against an ideal 781.64 at tt, 211 against 210.15 at slow, 1645 against 1643.95 at fast).
    * - 5
      - Iref/4 and 3 Iref/4 leave the same residue, so the radix is not measured.
      - moderate
@@ -67,17 +67,17 @@ first twelve. Every run named here is a schematic run. The CI run is the
      - A transmission gate on a mid-supply memory gate has a dead band at ss.
      - serious at slow
      - PMOS memory device with an NMOS (low-Vt) sample switch, the gate near VDD - VSG.
-     - copier_loop at the lowest and the highest held current, in the CI run: 58.1 degrees at tt, 61.3 at slow, 50.7 at fast.
+     - copier_loop at the lowest and the highest held current, in the CI run: 58.1 degrees at tt, 61.3 at slow, 50.9 at fast.
    * - 9
      - A 30 uA front end cannot meet both start-up and noise.
      - serious
      - Ip of about 10 uA, one transfer branch each for Ip and Ic, a bias wait of ten periods.
-     - startup in the CI run: 1.43 us to 0.1 % at tt, 3.85 us at slow, 0.62 us at fast. noise in the CI run: 0.30 C rms at tt (estimate), over the 0.2 C limit and listed in signoff/pending.
+     - startup in the CI run: 1.42 us to 0.1 % at tt, 3.85 us at slow, 0.63 us at fast. noise in the CI run: 0.30 C rms at tt (estimate), over the 0.2 C limit and listed in signoff/pending.
    * - 10
      - Supply current at the top of the Iref range.
      - moderate
      - Iref = 10 uA.
-     - whole prints idd_ua: 251 uA at tt in the CI run.
+     - whole prints idd_ua: 253 uA at tt in the CI run.
    * - 11
      - kT/C was overstated and settling needs a faster amplifier.
      - moderate
@@ -139,7 +139,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - serious
      - XSP 6 um wide and the replica receiver 12 um, so the switch saturates at 38 uA at that
        corner (DC sweep) against 21.5 uA for a full-range replica.
-     - whole at slow in the CI run: code 206 against an ideal 204.82 (0.14 C). The rows decisions and
+     - whole at slow in the CI run: code 211 against an ideal 210.15 (0.10 C). The rows decisions and
        decisions_low_supply (decision bench, every corner and 1.62 V) hold at zero wrong decisions.
    * - S2
      - first_code took the first VALID, so counters alone set it (55.75 us at slow with a code 175 C
@@ -160,7 +160,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - moderate
      - copier_loop and copier_noise run on the front end, ft_mirror's own lines and level loads,
        and both comparators.
-     - copier_loop in the CI run, on the extracted copiers: 58.1, 61.3 and 50.7 degrees at tt, slow
+     - copier_loop in the CI run, on the extracted copiers: 58.1, 61.3 and 50.9 degrees at tt, slow
        and fast. make blocks prints the headroom at the top
        held current: 0.150 V on XMS and 0.086 V on XMB at slow.
    * - S5
@@ -227,7 +227,7 @@ are the `signoff run signoff/foytherm.toml` of .ci/run; the others are make targ
      - make mismatch (front end with the pair and mirror array extracted, ideal conversion, run
        before IOFF was folded): the trim needed spreads from -71 to +63 LSB (sigma 37 LSB), trimmed
        error 2.49 C at the mean plus three sigma. With the schematic pair and mirror: -85 to +49 LSB,
-       1.93 C. temp_error_mismatch in the CI run: 2.87 C.
+       1.93 C. temp_error_mismatch in the CI run: 2.61 C.
 
 Third round
 -----------
@@ -266,7 +266,7 @@ extracted unless the row says otherwise.
      - The project row main_room holds conversion_error_c within 0.5 C at 27 C on every corner, on
        the runs that model_agreement makes.
      - CI run (main_room). make crossings-whole: the whole circuit at ss and ff, at -40, 27 and
-       125 C and 1.62 V, within 0.12 C of the ideal converter at all six (README).
+       125 C and 1.62 V, within 0.13 C of the ideal converter at all six (README).
    * - T3
      - A calibration whose residue left its range gives a wrong radix and offset, and nothing
        checked them.
@@ -299,7 +299,7 @@ extracted unless the row says otherwise.
        to the windows, because good calibrations A at slow and fast end in 000000 and 22222.
      - The logic bench rejects 1211120202020, 1212222222222 and 2202020202020 as either calibration
        against every whole run, and late alternations in the last four digits. A stream stuck at one
-       extreme from its fourth to eighth digit on can still pass and move the code by up to 32 LSB
+       extreme from its fourth to eighth digit on can still pass and move the code by up to 31 LSB
        (doc/calibration_check.rst).
    * - T9
      - Calibrated at -40 C and read at 125 C, or the reverse, the code was 5.4 to 6.5 C off,

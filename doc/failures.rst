@@ -394,7 +394,7 @@ Calibration check rejecting a good calibration at ss, 125 C, 1.62 V
    against A 17.8 LSB, so the check repeated the calibration, and calibration A's second stream
    (1221012111011) matched the first to 0.13 LSB. The copier error bench gives a gain error of only
    -0.07 % at that condition, so the cause is not the copier's DC gain, and it was not traced. The
-   windows are now 2^-6 and 32 LSB, from the runs of make crossings-whole (doc/calibration_check.rst).
+   windows became 2^-6 and 32 LSB, from the runs of make crossings-whole (doc/calibration_check.rst).
 
 Layout
 ------

@@ -129,7 +129,7 @@ cells and every buffer that the flow inserted, and leaves out the fill cells.
 Results
 -------
 
-The flow bench of the ``.ci/run`` of e43707b printed the following.
+The flow bench of the ``.ci/run`` of d09d5ca printed the following.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +139,13 @@ The flow bench of the ``.ci/run`` of e43707b printed the following.
      - Fast corner
      - Printed
    * - Setup slack
-     - 298.133 ns
-     - 299.354 ns
-     - 298.1330 ns
+     - 298.057 ns
+     - 299.325 ns
+     - 298.0570 ns
    * - Hold slack
-     - 0.329 ns
-     - 0.146 ns
-     - 0.1460 ns
+     - 0.343 ns
+     - 0.150 ns
+     - 0.1504 ns
    * - Violations
      -
      -
@@ -153,18 +153,19 @@ The flow bench of the ``.ci/run`` of e43707b printed the following.
    * - Cell area
      -
      -
-     - 42639.6 um2
+     - 43315.3 um2
 
 The router ended with no DRC error, KLayout's DRC found no item, and no slew, capacitance or fanout
-limit was broken. The router inserted two antenna diodes and left no antenna violation.
+limit was broken. The global router found two antenna violations and mended both with jumpers, with no
+antenna diode; no antenna violation was left.
 
-Synthesis gave 4431 cells, 225 of them flip-flops. After placement and routing the design has 5931
-cells, among them 1488 tap cells, 168 timing-repair buffers and 50 clock-tree cells. The die is
-337.3 um square, and the cells take 38 % of the core.
+Synthesis gave 4524 cells, 225 of them flip-flops. After placement and routing the design has 6036
+cells, among them 1500 tap cells, 169 timing-repair buffers and 53 clock-tree cells. The die is
+339.8 um square, and the cells take 38 % of the core.
 
 The worst setup path runs from RST_N to SW[17] at the slow corner, so its slack is set by the 200 ns of
 port delays. The worst hold check is the removal check at the fast corner between the release of the
-reset synchroniser and the sequencer's flip-flops.
+reset synchroniser and the decoder's flip-flops.
 
 An earlier version of the logic, with other calibration windows, took 23.0 minutes of wall time and
 39.7 minutes of CPU time (user and system) on 2 cores, measured with ``/usr/bin/time`` while other

@@ -23,8 +23,8 @@ module ft_calibration_check (
 
     // A residue out of range alternates between the raw extremes, which is one sign once odd steps
     // are negated. Raw runs of 2 or 0 are left to the windows, because the residue can hold them
-    // in range near 5/6 and 1/6 of Iref. Calibration A of the whole bench ends in 000000 at slow and
-    // in 22222 at fast, and both convert correctly.
+    // in range near 5/6 and 1/6 of Iref. Calibration A of the whole bench ended in 000000 at slow and
+    // in 22222 at fast before the mirror's l=1 cascodes, and both converted correctly.
     localparam int ESCAPE_RUN = 4;
 
     // Windows from doc/calibration_check.rst: calibration A's offset from its nominal value,

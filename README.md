@@ -37,25 +37,26 @@ The 1:8 pair, the four copiers and the mirror array are simulated from their ext
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | First correct code after a 10 us ramp (within 0.5 C of the ideal converter), normal power-up | 60 us | 56.75 us at tt, slow and fast, and at 27 C on every corner | CI run, whole |
-| Supply current, tt, 1.8 V | 350 uA | 251 uA | CI run, whole |
+| Supply current, tt, 1.8 V | 350 uA | 253 uA | CI run, whole |
 | Untrimmed reading at 27 C, tt | 3.0 C | code 781, 26.96 C (0.04 C) | CI run, whole |
-| Calibrated code against an ideal converter | 0.5 C | 0.05 C at tt (781 against 781.38), 0.14 C at slow (206 against 204.82), 0.11 C at fast (1649 against 1648.00) | CI run, whole |
-| The same at 27 C on every corner (project row) | 0.5 C | 0.05 C at tt, 0.12 C at slow (769 against 770.03), 0.07 C at fast (791 against 791.62) | CI run, whole |
+| Calibrated code against an ideal converter | 0.5 C | 0.08 C at tt (781 against 781.64), 0.10 C at slow (211 against 210.15), 0.12 C at fast (1645 against 1643.95) | CI run, whole |
+| The same at 27 C on every corner (project row) | 0.5 C | 0.08 C at tt, 0.06 C at slow (774 against 774.53), 0.03 C at fast (789 against 789.29) | CI run, whole |
 | PTAT loop phase margin | 50 deg | 70.0 tt, 78.8 slow, 64.0 fast | CI run, loops |
 | CTAT loop phase margin | 50 deg | 63.0 tt, 78.9 slow, 56.4 fast | CI run, loops |
-| Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.3 slow, 50.7 fast | CI run, copier_loop |
-| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.43 tt, 3.85 slow, 0.62 fast | CI run, startup |
+| Copier phase margin, least of four at both current extremes | 50 deg | 58.1 tt, 61.3 slow, 50.9 fast | CI run, copier_loop |
+| Front end within 0.1 % after the ramp, worse of 10 us and 1 ms | 20 us | 1.42 tt, 3.85 slow, 0.63 fast | CI run, startup |
 | Front end and calibration currents within 0.02 % after the ramp (project row) | 5 us | 1.91 tt, 4.31 slow, 0.82 fast | CI run, startup |
 | Wrong decisions with S at Iref/8 from each level (project row) | 0 | 0 at every corner, and at 1.62 V on every corner | CI run, decision |
-| Copier error curvature over the held range (project row) | 0.5 LSB | 0.07 tt, 0.06 slow, 0.26 fast | CI run, copier_error |
+| Copier error curvature over the held range (project row) | 0.5 LSB | 0.06 tt, 0.07 slow, 0.24 fast | CI run, copier_error |
 | Noise per conversion at 27 C, estimate from .noise | 0.2 C rms | 0.30 tt, 0.30 slow, 0.30 fast (process corners at 27 C), not met | CI run, noise |
-| Temperature error after the 27 C trim, -40 to 125 C, front end converted by the model | 3.0 C | 0.18 tt, 0.48 slow, 0.22 fast | CI run, accuracy |
-| The same over 30 mismatch samples at tt, mean plus three sigma | 3.0 C | 2.87 C | CI run, accuracy |
-| The same read with the calibration of a power-up at -40 C or 125 C (project row) | 3.0 C | 0.18 tt, 0.48 slow, 0.22 fast | CI run, accuracy |
-| The same over the 30 mismatch samples (project row) | 3.0 C | 3.17 C, not met (listed) | CI run, accuracy |
-| Reading shift from 1.62 to 1.98 V, front end converted by the model | 0.5 C | 0.35 tt, 0.48 slow, 0.45 fast | CI run, supply |
-| INL after calibration, model | 1 LSB | 0.20 tt, 0.18 slow, 0.39 fast | CI run, linearity |
-| Model against the transistor circuit at 27 C | 0.5 C | 0 at tt, 0.12 at slow and fast (one LSB each) | CI run, whole |
+| Temperature error after the 27 C trim, -40 to 125 C, front end converted by the model | 3.0 C | 0.18 tt, 0.40 slow, 0.18 fast | CI run, accuracy |
+| The same over 30 mismatch samples at tt, mean plus three sigma | 3.0 C | 2.61 C | CI run, accuracy |
+| The same read with the calibration of a power-up at -40 C or 125 C (project row) | 3.0 C | 0.26 tt, 0.48 slow, 0.23 fast | CI run, accuracy |
+| The same over the 30 mismatch samples (project row) | 3.0 C | 2.76 C | CI run, accuracy |
+| Reading shift from 1.62 to 1.98 V, front end converted by the model, from its real-valued codes | 0.5 C | 0.13 tt, 0.23 slow, 0.36 fast | CI run, supply |
+| The same at -40 and 125 C on typical, slow and fast transistors (project row) | 0.5 C | 0.20 and 0.34 tt, 0.23 and 0.37 slow, 0.19 and 0.36 fast | CI run, supply |
+| INL after calibration, model | 1 LSB | 0.19 tt, 0.17 slow, 0.28 fast | CI run, linearity |
+| Model against the transistor circuit at 27 C | 0.5 C | 0.12 at tt and slow (one LSB each), 0 at fast | CI run, whole |
 | Logic against the model, codes checked and failures | 500 codes, 0 failures | 600 codes, 0 failures | CI run, logic |
 | Routed logic, worst setup and hold slack at slow and fast with a 5 % derate, violations | 0 ns, 0 ns, 0 | 298.1 ns, 0.15 ns, 0 | CI run, flow |
 | Logic reset, unknown outputs | 0 | 0 | CI run, reset |
@@ -66,32 +67,33 @@ the VDD current over the conversion that ends at the first code. It leaves out t
 reset drivers. The noise figure is an estimate, because ngspice's devices are silent in transient. It
 weights the .noise spectra of the front end, the mirror array and the copiers by the copier's own
 simulated sampling transfer, counts the two input samples of a conversion as correlated, and adds
-quantization. The mismatch samples are not those of runs before IOFF was folded, because its new
-units change the order in which ngspice draws mismatch (the accuracy row then gave 2.66 C). Read
-with a calibration held from the other end of the range, the same samples give 3.17 C, because
-mismatch of the mirror units lets ICAL and IOFF drift against I_A + I_B over temperature (listed).
+quantization. The mismatch samples are not those of earlier runs, because every new device changes
+the order in which ngspice draws mismatch: before the mirror's l=1 cascodes and the switch driver's
+kit capacitors the accuracy row gave 2.87 C, and the row read with a calibration held from the
+other end of the range 3.17 C, against 2.61 and 2.76 C now. Mismatch of the mirror units still lets
+ICAL and IOFF drift against I_A + I_B over temperature, which the held reading carries.
 
 Runs outside CI. Each names the cells that it takes extracted, and the rest is schematic:
 
 | Run | Result |
 |---|---|
-| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic, run before the calibration check, the present bias wait and the folded IOFF | that conversion reads 1908, the next one 207 against an ideal 206.6 |
-| `make mismatch`: front end over 30 samples at tt, pair and mirror array extracted, trimmed at 27 C, ideal conversion, run before IOFF was folded from REFP units | 2.49 C at the mean plus three sigma, trim needed -71 to +63 LSB |
-| `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted, run before IOFF was folded from REFP units | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
-| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted | calibrated code within 0.02 to 0.13 C of the ideal conversion of each sample's own currents, calibration A -9.4 to +22.1 LSB about its nominal value, first code at 56.75 us in every sample |
+| `make recovery`: 10 uA (1.16 Iref at slow) pushed into the input for one conversion at slow, schematic, run before the calibration check, the present bias wait, the folded IOFF and the mirror's l=1 cascodes | that conversion reads 1908, the next one 207 against an ideal 206.6 |
+| `make mismatch`: front end over 30 samples at tt, pair and mirror array extracted, trimmed at 27 C, ideal conversion, run before IOFF was folded from REFP units and before the mirror's l=1 cascodes | 2.49 C at the mean plus three sigma, trim needed -71 to +63 LSB |
+| `make mismatch`: decisions over 30 samples at tt, copier and mirror array extracted, run before IOFF was folded from REFP units and before the mirror's l=1 cascodes | no wrong decision, but the level offsets spread with a sigma of 0.41 and 0.46 uA against the 1.2 uA tolerance (listed) |
+| `make mismatch-loop`: whole circuit over 5 samples at tt, pair, copiers and mirror array extracted, run before the mirror's l=1 cascodes | calibrated code within 0.02 to 0.13 C of the ideal conversion of each sample's own currents, calibration A -9.4 to +22.1 LSB about its nominal value, first code at 56.75 us in every sample |
 | `make mismatch`: copier error of one pair over 30 samples at tt, copier schematic, run before the front-end resizing and the drawn mirror array | curvature 0.04 to 0.09 LSB, error -1.6 to -15.1 nA across the held range |
-| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, fast and fast at 27 C and of make crossings-whole | windows needed: calibration A -79.4 to +89.3 LSB about its nominal value, B against A 16.3 LSB, radix 1.03 %, against -84 to +94 LSB, 26 LSB and 1.56 % in the logic (doc/calibration_check.rst). IOFF is 0.2502 to 0.2505 of I_A + I_B at every condition. copier_error's curve deviates 1.61 and 2.08 LSB from its line at 125 C with high passives (listed; rerun at those two conditions after the switch driver's stage loads became kit capacitors: 1.61 and 2.12 LSB) |
-| `make starts`: whole circuit at slow and at ss, 27 C, 1.62 V from three starts, every memory gate held at ground with both latches low, every gate at VDD with both latches high (bench switches released with RST_N), and logic outputs unknown until the first clock edge (a test wrapper); pair, copiers and mirror array extracted, run before IOFF was folded from REFP units | every start gives the ideal converter's code: 205 against 204.82 at slow and 769 against 770.03 at ss, 27 C (0.02 and 0.12 C), first code at 56.75 us. At the end of the bias wait the memory gates, drains, buses, replica line and latches agree to the millivolt in all three starts. At slow, calibration A's last digit differs after the start with the gates at VDD (0.12 LSB), with the same code |
+| `make calibration-windows`: calibration currents and copier error at the corners, their 27 C runs, the crossings and the conditions of make crossings-whole, currents over 30 mismatch samples at tt, slow and fast, pair, copiers and mirror array extracted, against the calibration streams of the whole bench at tt, slow and fast with their 27 C runs and of make crossings-whole | windows needed: calibration A -79.4 to +89.3 LSB about its nominal value, B against A 16.3 LSB, radix 1.03 %, against -84 to +94 LSB, 26 LSB and 1.56 % in the logic (doc/calibration_check.rst). IOFF is 0.2502 to 0.2505 of I_A + I_B at every condition. copier_error's curve deviates 1.61 and 2.08 LSB from its line at 125 C with high passives (listed; rerun at those two conditions after the switch driver's stage loads became kit capacitors: 1.61 and 2.12 LSB) |
+| `make starts`: whole circuit at slow and at ss, 27 C, 1.62 V from three starts, every memory gate held at ground with both latches low, every gate at VDD with both latches high (bench switches released with RST_N), and logic outputs unknown until the first clock edge (a test wrapper); pair, copiers and mirror array extracted, run before IOFF was folded from REFP units and before the mirror's l=1 cascodes | every start gives the ideal converter's code: 205 against 204.82 at slow and 769 against 770.03 at ss, 27 C (0.02 and 0.12 C), first code at 56.75 us. At the end of the bias wait the memory gates, drains, buses, replica line and latches agree to the millivolt in all three starts. At slow, calibration A's last digit differs after the start with the gates at VDD (0.12 LSB), with the same code |
 | `make crossings`: each block's shortest bench at the crossings, pair, copiers and mirror array extracted | every block works at every crossing, least copier phase margin 51.02 degrees at ss, 125 C, 1.62 V (doc/crossings.rst) |
 | `make crossings-whole`: whole circuit at ss and ff, -40, 27 and 125 C, 1.62 V, passives high at ss and low at ff, pair, copiers and mirror array extracted | ss: 211 against an ideal 210.15 at -40 C, 774 against 774.53 at 27 C, 1625 against 1626.08 at 125 C; ff: 226 against 226.99, 788 against 788.20, 1641 against 1640.74; within 0.13 C everywhere, first code at 56.75 us |
 
 One whole-circuit run (57 us, about 600 devices and the logic) took 5.1 CPU minutes at tt on an
-otherwise idle machine, measured with `/usr/bin/time` on `make main` in a fresh clone, which also builds
+otherwise idle machine, measured with `/usr/bin/time` on `make main` in a fresh clone of e43707b, which also builds
 the logic and the drawn cells and extracts them. That includes the copier error and decision benches
 that the whole bench runs for the model beside its transient. The whole bench relaxes reltol to 3e-4
 in its own deck, which gave the same digits in every conversion as the configuration's 1e-4 at tt,
-slow and fast (doc/failures.rst). The `.ci/run` of e43707b on a clean clone with an empty HOME took
-23.3 minutes on 8 cores and 127 CPU minutes (user and system), measured with `/usr/bin/time`, against
+slow and fast (doc/failures.rst). The `.ci/run` of d09d5ca on a clean clone with an empty HOME took
+22.9 minutes on 8 cores and 143 CPU minutes (user and system), measured with `/usr/bin/time`, against
 the 30 minutes and 160 CPU minutes aimed at. Earlier measurements of nearly the same decks, on the
 machine of those runs, gave 13.5 CPU minutes for one whole run and 348 CPU minutes for `.ci/run`
 (doc/failures.rst).
@@ -106,7 +108,7 @@ which checks DRC in KLayout and Magic, LVS with netgen, and one row on the extra
 |---|---|---|---|
 | ft_pnp_pair | 383 um2 | delta-VBE at equal currents, scaled to 27 C: 54.8 mV at tt | doc/ft_pnp_pair.png |
 | ft_copier | 6,164 um2 | held-current error of one copy: -10.2 nA at tt | doc/ft_copier.png |
-| ft_mirror | 34,552 um2 | Iin/Iref against its unit-count value, each output into a receiving copier: -0.65 % at tt, -1.43 % at slow, -0.57 % at fast | doc/ft_mirror.png |
+| ft_mirror | 39,739 um2 | Iin/Iref against its unit-count value, each output into a receiving copier: -0.64 % at tt, -1.19 % at slow, -0.77 % at fast | doc/ft_mirror.png |
 
 The pair is a 3x3 common centroid with the single unit in the centre. In the copier the memory device
 sits between the two units of its x2 replica, and the hold capacitor and the memory gate are kept away

@@ -62,25 +62,25 @@ The clock and reset were simulated through 100 ohm source impedances with 2 ns e
 
 Each figure names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. "CI run" is `signoff run signoff/foytherm.toml` as `.ci/run` made it on a clean
-clone of e43707b, and the plots on this page come from that run's folder (doc/plots/sources.txt). The corners are tt (27 C, 1.8 V), slow (ss, -40 C, 1.62 V) and fast (ff, 125 C, 1.98 V). In every
+clone of d09d5ca, and the plots on this page come from that run's folder (doc/plots/sources.txt). The corners are tt (27 C, 1.8 V), slow (ss, -40 C, 1.62 V) and fast (ff, 125 C, 1.98 V). In every
 transistor run the 1:8 pair, the four copiers and the mirror array are extracted from their layouts
 (capacitance only) and the op-amps, comparators and switch drivers are schematics.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Temperature error after the 27 C trim | -40 to 125 C, tt, slow, fast | | 0.18 | 0.48 | C | CI run, accuracy: transistor front end, converted by the model |
-| Temperature error after the 27 C trim, 3 sigma | 30 mismatch samples, tt | | | 2.87 | C | CI run, accuracy: transistor front end, converted by the model |
-| Temperature error after the 27 C trim, read with the calibration of a power-up at -40 C or 125 C | -40 to 125 C, tt, slow, fast | | 0.18 | 0.48 | C | CI run, accuracy: transistor front end, converted by the model |
-| The same, 3 sigma | 30 mismatch samples, tt | | | 3.17 | C | CI run, accuracy: transistor front end, converted by the model, not met (3.0 C) |
-| Reading shift, 1.62 to 1.98 V | tt, slow, fast | | 0.35 | 0.48 | C | CI run, supply: transistor front end, converted by the model |
-| INL after calibration | codes 11 to 2039 at tt and slow, 12 to 2039 at fast | | 0.20 | 0.39 | LSB | CI run, linearity: model |
+| Temperature error after the 27 C trim | -40 to 125 C, tt, slow, fast | | 0.18 | 0.40 | C | CI run, accuracy: transistor front end, converted by the model |
+| Temperature error after the 27 C trim, 3 sigma | 30 mismatch samples, tt | | | 2.61 | C | CI run, accuracy: transistor front end, converted by the model |
+| Temperature error after the 27 C trim, read with the calibration of a power-up at -40 C or 125 C | -40 to 125 C, tt, slow, fast | | 0.26 | 0.48 | C | CI run, accuracy: transistor front end, converted by the model |
+| The same, 3 sigma | 30 mismatch samples, tt | | | 2.76 | C | CI run, accuracy: transistor front end, converted by the model |
+| Reading shift, 1.62 to 1.98 V | tt, slow, fast, each at -40 C, its own temperature and 125 C | | 0.13 | 0.37 | C | CI run, supply: transistor front end, converted by the model |
+| INL after calibration | codes 11 to 2039 at tt and slow, 12 to 2039 at fast | | 0.19 | 0.28 | LSB | CI run, linearity: model |
 | Noise per conversion, 27 C | tt, slow, fast | | 0.30 | 0.30 | C rms | CI run, noise: estimate from .noise, not met (0.2 C) |
-| Supply current | tt, 1.8 V | | 251 | | uA | CI run, whole: transistor circuit |
+| Supply current | tt, 1.8 V | | 253 | | uA | CI run, whole: transistor circuit |
 | First code after the start of the supply ramp | normal power-up, every corner | | 56.75 | | us | CI run, whole: transistor circuit |
 | Conversion time | | | 13.5 | | us | 27 CLK periods |
 | Resolution | at 27 C | | 0.118 | | C/LSB | nominal transfer |
-| Calibrated code against an ideal converter | tt, slow, fast, and 27 C on every corner | | 0.05 | 0.14 | C | CI run, whole: transistor circuit |
-| Model against the transistor circuit | 27 C, every corner | | 0 | 0.12 | C | CI run, whole |
+| Calibrated code against an ideal converter | tt, slow, fast, and 27 C on every corner | | 0.08 | 0.12 | C | CI run, whole: transistor circuit |
+| Model against the transistor circuit | 27 C, every corner | | 0.12 | 0.12 | C | CI run, whole |
 
 The noise figure is an estimate, because ngspice's devices are silent in transient. It weights the
 .noise spectra of the front end, the mirror array and the copiers by the copier's own simulated
@@ -90,9 +90,9 @@ current leaves out the logic, which runs in d_cosim and draws nothing in simulat
 The calibration taken at power-up serves the whole temperature range, so a part that powers up cold
 and heats, or the reverse, reads within the same limits at the corners. Under mismatch the mirror
 units let the calibration and offset currents drift a little against the reference over
-temperature, and a part read at one end of the range with the calibration of a power-up at the
-other misses the 3.0 C limit at three sigma (3.17 C). Reset the part after a large temperature
-change where that matters.
+temperature, so a part read at one end of the range with the calibration of a power-up at the
+other spreads a little more than one calibrated where it reads (2.76 against 2.61 C at three
+sigma).
 
 ![Trimmed error against temperature](plots/trimmed_error.png)
 
@@ -118,8 +118,9 @@ To trim one part:
 3. Set TRIM to round(C27 - CODE), where C27 is the nominal code of the reference temperature (781.36 at
    27 C). TRIM is added to every later code, and the result is clamped to 0 to 2047.
 
-In the accuracy runs the trim came out at -1 LSB at tt, +11 at slow and -11 at fast, and make mismatch
-found -71 to +63 LSB over 30 mismatch samples at tt (ideal conversion), which the TRIM range covers.
+In the accuracy runs the trim came out at -1 LSB at tt, +6 at slow and -9 at fast, and make
+mismatch, run before IOFF was folded and before the mirror's l=1 cascodes, found -71 to +63 LSB over
+30 mismatch samples at tt (ideal conversion), which the TRIM range covers.
 
 ## Start-up and timing
 
@@ -149,8 +150,8 @@ the next reset, so a system should not trust CODE while READY is low.
 |---|---|---|
 | ft_pnp_pair | 383 um2 | drawn |
 | ft_copier | 6,164 um2 each, four used | drawn |
-| ft_mirror | 34,552 um2 | drawn |
-| ft_logic | 42,640 um2 of standard cells, 4431 cells after synthesis | OpenROAD flow, sky130hd (doc/flow.rst) |
+| ft_mirror | 39,739 um2 | drawn |
+| ft_logic | 43,315 um2 of standard cells, 4524 cells after synthesis | OpenROAD flow, sky130hd (doc/flow.rst) |
 
 The op-amps, comparators and switch drivers are not drawn yet.
 
