@@ -45,7 +45,7 @@ XSPD SUM SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XSPO IINP_M SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; 1:1 copy
 XSPC IINP_S VPC2 IINP_M VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; the mirror's IINP cascode
 XSBC VPC2 IC2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=16 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; the mirror's two VPC devices
-XSBP VPC2 IP2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=16 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XSBP VPC2 IP2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=16 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; the IP one, as in the mirror
 XSBD VPC2 VPC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the mirror's VPC diode
 VMINP IINP_S IINP 0
 

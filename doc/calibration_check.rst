@@ -104,9 +104,10 @@ calibrations from those currents and copier figures, and the decoder's own arith
 
 ``python3 scripts/calibration_windows.py analyse LOG...`` then reads the whole bench's logs
 (command.log of a whole run, or a copy of it) and decodes their streams with the first digits that
-the sequencer forces. The runs below are the whole bench at tt, fast and the 27 C run of fast
-(signoff sim signoff/foytherm.toml whole), and make crossings-whole, whose ss runs at -40 C and
-27 C are the slow corner and its 27 C run. Every run's own first code is decoded exactly.
+the sequencer forces. The runs below are the whole bench at tt, slow and fast with their 27 C runs
+(signoff sim signoff/foytherm.toml whole on 099a632, whose codes the CI run of d09d5ca repeats), and
+make crossings-whole, whose ss runs at -40 C and 27 C give the streams of the slow corner and its
+27 C run. Every run's own first code is decoded exactly.
 
 .. list-table::
    :header-rows: 1

@@ -23,8 +23,8 @@ XD5P D5 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=1.84 
 XD6N D6 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD6P D6 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=1.84 ps=1.84
 XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   ; 20 fF stage load, sets the path break near 4 ns at tt
-XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCD6 D6 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCD4 D4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   ; as XCD2
+XCD6 D6 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3   ; as XCD2, on the last stage, which only loads D5 as the others load theirs
 
 * path break BRK = CLK and not D3 (D3 is CLK delayed and inverted)
 XB1N1 BRKN CLK B1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
